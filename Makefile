@@ -1,0 +1,53 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds sky130A)
+endif
+PYTHON ?= .venv/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CDLS := $(wildcard cells/*/*.cdl)
+CELLS := $(notdir $(basename $(CDLS)))
+LEFS := $(foreach c,$(CDLS),build/lef/$(notdir $(c:.cdl=.lef)))
+ORDERS := $(foreach c,$(CDLS),build/order/$(notdir $(c:.cdl=.order)))
+
+.PHONY: all cells orders signoff pytest test lint clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+cells: $(LEFS)
+
+orders: $(ORDERS)
+
+# one Magic process a cell, each in its own run folder
+build/lef/%.lef: cells/*/%.tcl cells/*/%.order cellgen/magic/stdcell.tcl
+	@mkdir -p build/run/$*
+	cd build/run/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s build/gds/$*.gds || { echo "$*: Magic wrote no GDS"; exit 1; }
+	@test -s $@ || { echo "$*: Magic wrote no LEF"; exit 1; }
+
+build/order/%.order: cells/*/%.cdl cellgen/order.py
+	@mkdir -p build/order
+	$(PYTHON) -m cellgen.order $< -o $@
+
+signoff: cells orders
+	signoff run signoff/ncl.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# each stage prints its time
+define timed
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
+		echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+test:
+	$(call timed,cells)
+	$(call timed,orders)
+	$(call timed,signoff)
+	$(call timed,pytest)
+
+lint: signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,585 @@
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+import tempfile
+import tomllib
+from collections import Counter
+from dataclasses import dataclass
+from decimal import Decimal
+from fractions import Fraction
+from importlib import metadata
+from pathlib import Path
+
+# model to row
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__pfet_01v8": "p",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
+}
+ROWS = ("n", "p")
+
+# widest finger per half row, um
+FINGER_MAX = {"n": Fraction("0.65"), "p": Fraction("1.00")}
+GRID = Fraction("0.005")
+# smallest binned width, um
+MIN_WIDTH = Fraction("0.42")
+
+# The budget is a z3 resource count for the whole run, so the result does not
+# depend on machine speed. With z3-solver 5.5.0.0 th22_1 used 0.04 M, synthetic24
+# 2.0 M, a 27-gate TH34w2-like cell 3.5 M and random rows of 20 to 26 gates up to 20 M.
+DEFAULT_RLIMIT = 50_000_000
+# z3 takes rlimit as an unsigned 32-bit value
+RLIMIT_MAX = 2**32 - 1
+
+_NUMBER = re.compile(r"(?:\d+(?:\.\d*)?|\.\d+)\Z")
+_REPO = Path(__file__).resolve().parent.parent
+_Z3_PIN = re.compile(r"\s*z3[-_.]solver\s*==\s*([^\s;,=]+)\s*(?:;.*)?", re.I | re.S)
+
+
+class OrderError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: Fraction
+    l: Fraction
+    where: str  # file:line
+
+    @property
+    def row(self) -> str:
+        return MODELS[self.model]
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    device: str
+    index: int  # finger index, -1 for an unfolded device
+    row: str
+    drain: str
+    gate: str
+    source: str
+    width: Fraction
+
+    # tie-break order, fingers by number
+    @property
+    def key(self) -> tuple[str, int]:
+        return (self.device, self.index)
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    pins: tuple[str, ...]
+    devices: tuple[Device, ...]
+    path: str
+
+
+def _logical_lines(path: str, text: str):
+    current = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if current is None:
+                raise OrderError(f"{path}:{number}: continuation line '+' with nothing to continue")
+            current[1] += " " + line[1:]
+            continue
+        if current is not None:
+            yield current[0], current[1]
+        current = [number, line]
+    if current is not None:
+        yield current[0], current[1]
+
+
+def _um(where: str, device: str, key: str, value: str) -> Fraction:
+    if not _NUMBER.match(value):
+        raise OrderError(f"{where}: {device}: {key}={value} is not a plain number in um")
+    number = Fraction(value)
+    if number <= 0:
+        raise OrderError(f"{where}: {device}: {key}={value} must be positive")
+    return number
+
+
+def parse_cdl(path: str | os.PathLike) -> Subckt:
+    path = str(path)
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise OrderError(f"{path}: cannot read the CDL: {reason}") from None
+    name = None
+    pins: tuple[str, ...] = ()
+    start = 0
+    ended = False
+    devices: list[Device] = []
+    seen: dict[str, str] = {}
+    for number, line in _logical_lines(path, text):
+        where = f"{path}:{number}"
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if name is not None:
+                raise OrderError(f"{where}: a second .SUBCKT (one per file; the first is at line {start})")
+            if len(tokens) < 2 or "=" in tokens[1]:
+                raise OrderError(f"{where}: .SUBCKT without a name")
+            if any("=" in token for token in tokens[2:]):
+                raise OrderError(f"{where}: parameters on .SUBCKT are not supported")
+            name, pins, start = tokens[1], tuple(tokens[2:]), number
+        elif head == ".ends":
+            if name is None or ended:
+                raise OrderError(f"{where}: .ENDS without an open .SUBCKT")
+            if len(tokens) > 2 or (len(tokens) == 2 and tokens[1] != name):
+                raise OrderError(f"{where}: .ENDS does not close .SUBCKT {name}")
+            ended = True
+        elif head[0] in "xm" and len(head) > 1:
+            if name is None or ended:
+                raise OrderError(f"{where}: device {tokens[0]} outside .SUBCKT ... .ENDS")
+            devices.append(_device(where, tokens))
+            folded = tokens[0].lower()
+            if folded in seen:
+                raise OrderError(f"{where}: device {tokens[0]} is already defined at {seen[folded]}")
+            seen[folded] = where
+        else:
+            raise OrderError(f"{where}: cannot parse this line: {line}")
+    lines = max(1, len(text.splitlines()))
+    if name is None:
+        raise OrderError(f"{path}:{lines}: no .SUBCKT in the file")
+    if not ended:
+        raise OrderError(f"{path}:{lines}: .SUBCKT {name} (line {start}) has no .ENDS")
+    if not devices:
+        raise OrderError(f"{path}:{start}: .SUBCKT {name} has no devices")
+    return Subckt(name, pins, tuple(devices), path)
+
+
+def _device(where: str, tokens: list[str]) -> Device:
+    fields = []
+    for index, token in enumerate(tokens):
+        if "=" in token:
+            fields, params = tokens[:index], tokens[index:]
+            break
+    else:
+        fields, params = tokens, []
+    name = tokens[0]
+    if len(fields) != 6:
+        raise OrderError(
+            f"{where}: {name}: expected 'NAME drain gate source bulk model w=W l=L', "
+            f"got {len(fields) - 1} fields before the parameters"
+        )
+    model = fields[5]
+    if model not in MODELS:
+        raise OrderError(f"{where}: {name}: model {model} is not one of {', '.join(MODELS)}")
+    values: dict[str, Fraction] = {}
+    for param in params:
+        key, _, value = param.partition("=")
+        key = key.lower()
+        if not key or "=" in value or not value:
+            raise OrderError(f"{where}: {name}: cannot parse parameter {param}")
+        if key not in ("w", "l"):
+            raise OrderError(f"{where}: {name}: unknown parameter {param} (only w= and l= are allowed)")
+        if key in values:
+            raise OrderError(f"{where}: {name}: parameter {key} given twice")
+        values[key] = _um(where, name, key, value)
+    for key in ("w", "l"):
+        if key not in values:
+            raise OrderError(f"{where}: {name}: missing {key}=")
+    drain, gate, source, bulk = fields[1:5]
+    return Device(name, drain, gate, source, bulk, model, values["w"], values["l"], where)
+
+
+def fold(devices) -> list[Finger]:
+    fingers = []
+    for device in devices:
+        limit = FINGER_MAX[device.row]
+        nf = math.ceil(device.w / limit)
+        width = device.w / nf
+        if width % GRID:
+            raise OrderError(
+                f"{device.where}: {device.name}: w={format_um(device.w)} in {nf} finger(s) of at most "
+                f"{format_um(limit)} um gives {float(width):g} um, not a multiple of {format_um(GRID)} um"
+            )
+        if width < MIN_WIDTH:
+            raise OrderError(
+                f"{device.where}: {device.name}: w={format_um(device.w)} in {nf} finger(s) gives "
+                f"{format_um(width)} um, below the {format_um(MIN_WIDTH)} um of the smallest model bin"
+            )
+        for index in range(nf) if nf > 1 else (-1,):
+            name = device.name if index < 0 else f"{device.name}.f{index}"
+            fingers.append(
+                Finger(name, device.name, index, device.row, device.drain, device.gate, device.source, width)
+            )
+    names = [finger.name.lower() for finger in fingers]
+    if len(set(names)) != len(names):
+        raise OrderError("finger names collide with device names; rename the devices")
+    return fingers
+
+
+# exact, without trailing zeros, always with a decimal point (1.0, 0.65)
+def format_um(value: Fraction) -> str:
+    text = format((Decimal(value.numerator) / Decimal(value.denominator)).normalize(), "f")
+    return text if "." in text else text + ".0"
+
+
+def min_breaks(fingers) -> int:
+    """Fewest diffusion breaks a row can have.
+
+    Each gate is an edge between its drain and source nets, and a row is a chain of
+    trails with one break between trails. A connected component with 2k odd nets
+    needs max(1, k) trails, so the bound is the sum over components less one.
+    """
+    if not fingers:
+        return 0
+    parent: dict[str, str] = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    degree: dict[str, int] = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            degree[net] = degree.get(net, 0) + 1
+        parent[find(finger.drain)] = find(finger.source)
+    odd: dict[str, int] = {}
+    for net, count in degree.items():
+        root = find(net)
+        odd[root] = odd.get(root, 0) + count % 2
+    return sum(max(1, count // 2) for count in odd.values()) - 1
+
+
+# a gate net aligns in at most as many columns as the row with fewer of it has
+def min_misaligned(n_row, p_row) -> int:
+    columns = min(len(n_row), len(p_row))
+    n_gates = Counter(f.gate for f in n_row)
+    p_gates = Counter(f.gate for f in p_row)
+    return max(0, columns - sum(min(count, p_gates[g]) for g, count in n_gates.items()))
+
+
+@dataclass(frozen=True)
+class Placed:
+    finger: Finger
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class Placement:
+    rows: dict[str, list[Placed]]
+    breaks: dict[str, int]
+    misaligned: int
+    rlimit: int
+    used: int
+
+
+def z3_version() -> str:
+    return metadata.version("z3-solver")
+
+
+def pinned_z3_version(pyproject: Path = _REPO / "pyproject.toml") -> str:
+    try:
+        with open(pyproject, "rb") as handle:
+            project = tomllib.load(handle)
+    except OSError as error:
+        raise OrderError(f"{pyproject}: cannot read the z3-solver pin: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OrderError(f"{pyproject}: not valid TOML: {error}") from None
+    section = project.get("project")
+    dependencies = section.get("dependencies") if isinstance(section, dict) else None
+    if not isinstance(dependencies, list):
+        raise OrderError(f"{pyproject}: no dependencies list in [project]")
+    pins = []
+    for requirement in dependencies:
+        match = _Z3_PIN.fullmatch(requirement) if isinstance(requirement, str) else None
+        if match:
+            pins.append(match.group(1))
+    if len(pins) != 1:
+        raise OrderError(
+            f"{pyproject}: [project] dependencies must pin z3-solver exactly once (z3-solver==VERSION)"
+        )
+    return pins[0]
+
+
+def count_breaks(row) -> int:
+    return sum(a.right != b.left for a, b in zip(row, row[1:]))
+
+
+def count_misaligned(n_row, p_row) -> int:
+    return sum(a.finger.gate != b.finger.gate for a, b in zip(n_row, p_row))
+
+
+class _Run:
+    def __init__(self, z3, rlimit: int):
+        self.z3 = z3
+        self.rlimit = rlimit
+        self.ctx = z3.Context()
+        self.solver = z3.SolverFor("QF_FD", ctx=self.ctx)
+        self.model = None
+        self.literals = 0
+
+    def used(self) -> int:
+        stats = self.solver.statistics()
+        return int(stats.get_key_value("rlimit count")) if "rlimit count" in stats.keys() else 0
+
+    def fresh(self):
+        self.literals += 1
+        return self.z3.Bool(f"assume:{self.literals}", self.ctx)
+
+    def check(self, *assumptions) -> bool:
+        remaining = self.rlimit - self.used()
+        if remaining <= 0:
+            raise OrderError(
+                f"z3 ran out of its resource budget (rlimit {self.rlimit}); raise --rlimit (no order written)"
+            )
+        self.solver.set("rlimit", remaining)
+        result = self.solver.check(*assumptions)
+        if result == self.z3.sat:
+            self.model = self.solver.model()
+            return True
+        if result == self.z3.unsat:
+            return False
+        raise OrderError(
+            f"z3 gave up ({self.solver.reason_unknown()}) within rlimit {self.rlimit}; "
+            f"raise --rlimit (no order written)"
+        )
+
+    def check_with(self, constraint) -> bool:
+        """Check under a constraint, and keep it only if it is satisfiable."""
+        literal = self.fresh()
+        self.solver.add(self.z3.Implies(literal, constraint))
+        if self.check(literal):
+            self.solver.add(literal)
+            return True
+        self.solver.add(self.z3.Not(literal))
+        return False
+
+    def value(self, term) -> bool:
+        return self.z3.is_true(self.model.eval(term, model_completion=True))
+
+    def count(self, terms) -> int:
+        return sum(self.value(term) for term in terms)
+
+    # least number of true terms, lower bound first
+    def minimise(self, terms, lower: int) -> int:
+        z3 = self.z3
+        if not terms:
+            return 0
+        if self.check_with(z3.PbLe([(t, 1) for t in terms], lower)):
+            return lower
+        if not self.check():
+            raise OrderError("the placement model has no solution (internal error)")
+        best = self.count(terms)
+        while best > lower + 1 and self.check_with(z3.PbLe([(t, 1) for t in terms], best - 1)):
+            best = self.count(terms)
+        self.solver.add(z3.PbLe([(t, 1) for t in terms], best))
+        return best
+
+
+def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
+    if not 0 < rlimit <= RLIMIT_MAX:
+        raise OrderError(f"rlimit must be between 1 and {RLIMIT_MAX}")
+    try:
+        installed = z3_version()
+    except metadata.PackageNotFoundError:
+        raise OrderError("z3-solver is not installed; pip install -e . installs the pinned version") from None
+    pinned = pinned_z3_version()
+    if installed != pinned:
+        raise OrderError(
+            f"z3-solver {installed} is installed but pyproject.toml pins {pinned}; "
+            "orders are only reproducible with the pinned solver"
+        )
+    import z3
+
+    run = _Run(z3, rlimit)
+    ctx, solver = run.ctx, run.solver
+    order = sorted(fingers, key=lambda f: f.key)
+    rows = {row: [f for f in order if f.row == row] for row in ROWS}
+    # one Bool per slot of the row, and the orientation
+    slot = {}
+    flip = {}
+    left, right, gate, breaks = {}, {}, {}, {}
+    for row, members in rows.items():
+        size = len(members)
+        for f in members:
+            slot[f.name] = [z3.Bool(f"x:{s}:{f.name}", ctx) for s in range(size)]
+            flip[f.name] = z3.Bool(f"flip:{f.name}", ctx)
+            solver.add(z3.PbEq([(x, 1) for x in slot[f.name]], 1))
+        for s in range(size):
+            solver.add(z3.PbEq([(slot[f.name][s], 1) for f in members], 1))
+
+        # Gates with the same gate net and diffusion nets are held in name order.
+        # The tie-break puts them so anyway, and the solver is spared the swaps.
+        classes: dict[tuple, list[Finger]] = {}
+        for f in members:
+            classes.setdefault((f.gate, frozenset((f.drain, f.source))), []).append(f)
+        for same in classes.values():
+            for a, b in zip(same, same[1:]):
+                for s in range(size):
+                    earlier = [slot[a.name][t] for t in range(s)]
+                    solver.add(z3.Implies(slot[b.name][s], z3.Or(earlier, ctx) if earlier else z3.BoolVal(False, ctx)))
+
+        # net at each side of each slot
+        nets = sorted({n for f in members for n in (f.drain, f.source)})
+        gates = sorted({f.gate for f in members})
+        for s in range(size):
+            for net in nets:
+                on_left, on_right = [], []
+                for f in members:
+                    x, fl = slot[f.name][s], flip[f.name]
+                    if f.drain == net and f.source == net:
+                        on_left.append(x)
+                        on_right.append(x)
+                    elif f.drain == net:
+                        on_left.append(z3.And(x, z3.Not(fl)))
+                        on_right.append(z3.And(x, fl))
+                    elif f.source == net:
+                        on_left.append(z3.And(x, fl))
+                        on_right.append(z3.And(x, z3.Not(fl)))
+                left[row, s, net] = _defined(z3, ctx, solver, f"left:{row}:{s}:{net}", on_left)
+                right[row, s, net] = _defined(z3, ctx, solver, f"right:{row}:{s}:{net}", on_right)
+            for g in gates:
+                gate[row, s, g] = _defined(
+                    z3, ctx, solver, f"gate:{row}:{s}:{g}", [slot[f.name][s] for f in members if f.gate == g]
+                )
+
+        breaks[row] = []
+        for s in range(size - 1):
+            shared = z3.Or([z3.And(right[row, s, net], left[row, s + 1, net]) for net in nets], ctx)
+            breaks[row].append(_defined(z3, ctx, solver, f"break:{row}:{s}", [z3.Not(shared)]))
+
+    # gate columns, up to the shorter row
+    columns = min(len(rows["n"]), len(rows["p"]))
+    common = sorted({f.gate for f in rows["n"]} & {f.gate for f in rows["p"]})
+    misaligned = []
+    for s in range(columns):
+        aligned = z3.Or([z3.And(gate["n", s, g], gate["p", s, g]) for g in common], ctx) if common else None
+        if aligned is None:
+            misaligned.append(z3.BoolVal(True, ctx))
+        else:
+            misaligned.append(_defined(z3, ctx, solver, f"misaligned:{s}", [z3.Not(aligned)]))
+
+    # Breaks are minimised row by row. The rows do not interact there, and a bound
+    # for each row prunes more than one on the sum.
+    for row in ROWS:
+        run.minimise(breaks[row], min_breaks(rows[row]))
+    run.minimise(misaligned, min_misaligned(rows["n"], rows["p"]))
+
+    # tie-break, lowest slots then unflipped
+    for f in order:
+        at = next(s for s, x in enumerate(slot[f.name]) if run.value(x))
+        while at > 0 and run.check_with(z3.Or(slot[f.name][:at], ctx)):
+            at = next(s for s, x in enumerate(slot[f.name]) if run.value(x))
+        solver.add(slot[f.name][at])
+    for f in order:
+        unflipped = not run.value(flip[f.name]) or run.check_with(z3.Not(flip[f.name]))
+        solver.add(z3.Not(flip[f.name]) if unflipped else flip[f.name])
+
+    # unflipped puts the drain left
+    placed = {}
+    for row, members in rows.items():
+        by_slot = {}
+        for f in members:
+            at = next(s for s, x in enumerate(slot[f.name]) if run.value(x))
+            flipped = run.value(flip[f.name])
+            by_slot[at] = Placed(f, f.source if flipped else f.drain, f.drain if flipped else f.source)
+        placed[row] = [by_slot[s] for s in range(len(members))]
+    counts = {row: count_breaks(placed[row]) for row in ROWS}
+    result = Placement(placed, counts, count_misaligned(placed["n"], placed["p"]), rlimit, run.used())
+
+    # read-back check against the model
+    want_breaks = run.count([b for row in ROWS for b in breaks[row]])
+    if sum(counts.values()) != want_breaks or result.misaligned != run.count(misaligned):
+        raise OrderError("placement read back from z3 disagrees with the model (internal error)")
+    return result
+
+
+# named Bool for a disjunction, False when empty
+def _defined(z3, ctx, solver, name, disjuncts):
+    var = z3.Bool(name, ctx)
+    solver.add(var == (z3.Or(disjuncts, ctx) if disjuncts else z3.BoolVal(False, ctx)))
+    return var
+
+
+def render(cdl_name: str, placement: Placement) -> str:
+    lines = [
+        f"# generated by cellgen/order.py from {cdl_name}; edit the schematic and run it again",
+        f"# z3-solver {z3_version()}, rlimit {placement.rlimit}, used {placement.used}",
+        f"# breaks n {placement.breaks['n']} p {placement.breaks['p']}, misaligned columns {placement.misaligned}",
+        "# row slot device gate left right width",
+    ]
+    for row in ROWS:
+        for index, item in enumerate(placement.rows[row]):
+            f = item.finger
+            lines.append(f"{row} {index} {f.name} {f.gate} {item.left} {item.right} {format_um(f.width)}")
+    return "\n".join(lines) + "\n"
+
+
+def generate(cdl: str | os.PathLike, rlimit: int = DEFAULT_RLIMIT) -> str:
+    subckt = parse_cdl(cdl)
+    return render(Path(cdl).name, place(fold(subckt.devices), rlimit))
+
+
+def write_atomic(path: str | os.PathLike, text: str) -> None:
+    path = Path(path)
+    handle = tempfile.NamedTemporaryFile(
+        "w", encoding="utf-8", dir=path.parent or ".", prefix=f".{path.name}.", suffix=".tmp", delete=False
+    )
+    try:
+        with handle:
+            handle.write(text)
+        # NamedTemporaryFile creates the file as 0600
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, path)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m cellgen.order",
+        description="Place the transistors of one cell's CDL in its n and p rows with z3 and write the order file.",
+        epilog=(
+            "The n row takes sky130_fd_pr__nfet_01v8 and the p row takes sky130_fd_pr__pfet_01v8 and "
+            "sky130_fd_pr__pfet_01v8_hvt. Devices wider than their half row (0.65 um n, 1.00 um p) are folded "
+            "into equal fingers. Each row is ordered for the fewest diffusion breaks, then the fewest misaligned "
+            "gate columns, and ties are broken by device name, so a schematic always gives the same order. "
+            "The run stops on the z3 resource count, not on time, and writes nothing unless it finished. "
+            "It refuses to run with a z3-solver other than the one pinned in pyproject.toml."
+        ),
+    )
+    parser.add_argument("cdl", help="the cell's hand-written CDL")
+    parser.add_argument("-o", "--output", required=True, help="the .order file to write")
+    parser.add_argument(
+        "--rlimit", type=int, default=DEFAULT_RLIMIT, help=f"z3 resource budget for the run (default {DEFAULT_RLIMIT})"
+    )
+    args = parser.parse_args(argv)
+    try:
+        text = generate(args.cdl, args.rlimit)
+        try:
+            write_atomic(args.output, text)
+        except OSError as error:
+            raise OrderError(f"{args.output}: cannot write: {error.strerror or error}") from None
+    except OrderError as error:
+        print(f"cellgen.order: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,785 @@
+import argparse
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ncl.limits.toml"
+SITE = ROOT / "spec" / "unithd.toml"
+RUN_ROOT = ROOT / "build" / "sweep"
+MODEL_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+GROUND_PINS = ("VGND", "VNB")
+SUPPLY_PINS = ("VPWR", "VPB")
+WIDTH_MIN = 0.42
+WIDTH_GRID = 0.01
+UNFOLDED_MAX = {"nfet": 0.65, "pfet": 1.00}
+NFET_MODEL = "sky130_fd_pr__nfet_01v8"
+PFET_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
+BAND_SPEC = {"tt_025C_1v80": "balance_target", "ss_100C_1v60": "balance"}
+
+# stimulus timing, seconds
+SIDE_START = 0.1e-9
+EDGE_START = 0.8e-9
+SETTLE = 1.6e-9
+MAX_STEP = 5e-12
+PRINT_STEP = 1e-12
+
+MARK = "@sweep"
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Condition:
+    transition: float
+    load: float
+
+    @property
+    def ramp(self):
+        return self.transition / 0.6
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    width: float
+
+
+@dataclass
+class Cell:
+    name: str
+    path: Path
+    pins: list
+    inputs: list
+    output: str
+    lines: list
+    devices: dict
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    edge: str
+    start: tuple
+    side: tuple = ()
+
+    @property
+    def name(self):
+        return f"{self.pin}->{self.output} {self.edge}"
+
+    def level(self, pin):
+        return dict(self.start)[pin]
+
+
+@dataclass(frozen=True)
+class Candidate:
+    label: object
+    folded: bool
+    width: float
+    ratios: dict
+
+
+@dataclass(frozen=True)
+class Measurement:
+    delay: float
+    slew: float
+    node: float = None
+
+
+# signoff and site figures
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"limits file not found: {path}")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def load_corners(path=LIMITS):
+    corners = {}
+    for entry in _read_toml(path).get("corner", []):
+        corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        corners[corner.name] = corner
+    if not corners:
+        raise SweepError(f"no [[corner]] tables in {path}")
+    return corners
+
+
+def ratio_bands(path=LIMITS):
+    limits = {spec["name"]: float(spec["max"]) for spec in _read_toml(path).get("spec", [])}
+    bands = {}
+    for corner, spec in BAND_SPEC.items():
+        if spec not in limits:
+            raise SweepError(f"spec {spec!r} missing from {path}")
+        bands[corner] = (1.0 / limits[spec], limits[spec])
+    return bands
+
+
+def balance_condition(path=SITE):
+    balance = _read_toml(path).get("balance")
+    if not balance:
+        raise SweepError(f"no [balance] table in {path}")
+    return Condition(balance["input_transition_ns"] * 1e-9, balance["load_pf"] * 1e-12)
+
+
+# model header
+
+def pdk_root():
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise SweepError("PDK_ROOT is not set")
+    return Path(value)
+
+
+def model_header(corner, pdk=None):
+    library = Path(pdk or pdk_root()) / MODEL_LIBRARY
+    if not library.is_file():
+        raise SweepError(f"model library not found: {library}")
+
+    body = None
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if body is None:
+            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == corner.process:
+                body = []
+        elif words[:1] and words[0].lower() == ".endl":
+            break
+        else:
+            body.append(line)
+    if not body:
+        raise SweepError(f"no .lib {corner.process} section in {library}")
+
+    header = []
+    for line in body:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".include":
+            included = library.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise SweepError(f".lib {corner.process} includes a missing file: {included}")
+            header.append(f'.include "{included}"')
+        elif words:
+            header.append(line)
+    header.append(f".temp {corner.temp:g}")
+    return header
+
+
+def spiceinit():
+    # the combined models need hsa compatibility before the deck is parsed
+    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+# cell netlist
+
+def _joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def read_cell(path, output=None):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"netlist not found: {path}")
+    lines = _joined_lines(path.read_text())
+
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
+    if start is None:
+        raise SweepError(f"no .SUBCKT in {path}")
+    end = next((i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise SweepError(f"no .ENDS after .SUBCKT in {path}")
+
+    words = lines[start].split()
+    if len(words) < 3:
+        raise SweepError(f"bad .SUBCKT line in {path}: {lines[start]}")
+    name, pins = words[1], words[2:]
+
+    directions = None
+    for line in lines[start:end]:
+        if line.upper().startswith("*.PININFO"):
+            directions = {} if directions is None else directions
+            for item in line.split()[1:]:
+                pin, _, direction = item.partition(":")
+                directions[pin] = direction.upper()
+    supplies = set(GROUND_PINS + SUPPLY_PINS)
+    signals = [pin for pin in pins if pin not in supplies]
+
+    if output is not None:
+        if output not in signals:
+            raise SweepError(f"{path}: --output {output} is not a signal port of .subckt {name}"
+                             f" (ports: {' '.join(signals)})")
+        marked = [pin for pin in pins if (directions or {}).get(pin) == "O"]
+        if marked and marked != [output]:
+            raise SweepError(f"{path}: --output {output} disagrees with *.PININFO, which marks {marked}")
+        inputs = [pin for pin in signals if pin != output]
+        outputs = [output]
+    elif directions is None:
+        raise SweepError(f"{path}: no *.PININFO line in .subckt {name}; give the output pin"
+                         " with --output, and the other signal ports are taken as inputs")
+    else:
+        inputs = [pin for pin in signals if directions.get(pin) == "I"]
+        outputs = [pin for pin in pins if directions.get(pin) == "O"]
+        if len(outputs) != 1:
+            raise SweepError(f"{path}: need exactly one output in *.PININFO, found {outputs}"
+                             " (or give it with --output)")
+        unknown = [pin for pin in signals if pin not in inputs + outputs]
+        if unknown:
+            raise SweepError(f"{path}: pins without an I or O direction: {unknown}")
+    if not inputs:
+        raise SweepError(f"{path}: .subckt {name} has no input pins")
+
+    devices = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0] not in "XxMm":
+            continue
+        width = re.search(r"\bw=([0-9.eE+-]+)", line)
+        model = next((word for word in words if "fet" in word.lower()), "")
+        if width and model:
+            kind = "pfet" if "pfet" in model.lower() else "nfet"
+            devices[words[0]] = Device(words[0], kind, float(width.group(1)))
+    return Cell(name, path, pins, inputs, outputs[0], lines[start:end + 1], devices)
+
+
+def width_parameter(device):
+    return f"w_{device.lower()}"
+
+
+def cell_text(cell, swept):
+    text = []
+    for line in cell.lines:
+        words = line.split()
+        if words and words[0] in swept:
+            line = re.sub(r"\bw=[0-9.eE+-]+", "w={" + width_parameter(words[0]) + "}", line)
+        text.append(line)
+    return text
+
+
+def check_width(cell, name, width):
+    if name not in cell.devices:
+        raise SweepError(f"{cell.name} has no sized device {name}")
+    if width < WIDTH_MIN - 1e-9:
+        raise SweepError(f"{name} w={width:g} is below the {WIDTH_MIN} um minimum")
+    if abs(width / WIDTH_GRID - round(width / WIDTH_GRID)) > 1e-6:
+        raise SweepError(f"{name} w={width:g} is off the {WIDTH_GRID} um grid")
+
+
+def is_folded(kind, width):
+    return width > UNFOLDED_MAX[kind] + 1e-9
+
+
+# arcs
+
+def threshold_arcs(inputs, output):
+    arcs = []
+    for pin in inputs:
+        others = tuple(other for other in inputs if other != pin)
+        for edge, level in (("rise", 0), ("fall", 1)):
+            start = tuple((other, level) for other in inputs)
+            arcs.append(Arc(pin, output, edge, start, others))
+    return arcs
+
+
+def _pwl(arc, pin, vdd, tstop, ramp):
+    before = arc.level(pin)
+    after = 1 - before if pin == arc.pin or pin in arc.side else before
+    begin = EDGE_START if pin == arc.pin else SIDE_START
+    points = (0.0, before, begin, before, begin + ramp, after, tstop, after)
+    return [f"{value * vdd:g}" if index % 2 else f"{value:.6g}" for index, value in enumerate(points)]
+
+
+def _measure_lines(arc, vdd, node=None):
+    input_edge = "rise" if arc.level(arc.pin) == 0 else "fall"
+    low, high = (0.2 * vdd, 0.8 * vdd) if arc.edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    extreme = "max" if arc.edge == "rise" else "min"
+    pin, output = arc.pin.lower(), arc.output.lower()
+    return [
+        f"meas tran delay trig v({pin}) val={vdd / 2:g} {input_edge}=1"
+        f" targ v({output}) val={vdd / 2:g} td={EDGE_START:g} {arc.edge}=1",
+        f"meas tran slew trig v({output}) val={low:g} td={EDGE_START:g} {arc.edge}=1"
+        f" targ v({output}) val={high:g} td={EDGE_START:g} {arc.edge}=1",
+        f"meas tran hold {extreme} v({output}) from=0 to={EDGE_START:g}",
+        "let tend = time[length(time)-1]",
+    ] + ([f"meas tran node trig v({pin}) val={vdd / 2:g} {input_edge}=1"
+          f" targ v(xdut.{node.lower()}) val={vdd / 2:g} td={EDGE_START:g} cross=1"] if node else [])
+
+
+def _tstop(condition):
+    return EDGE_START + condition.ramp + SETTLE
+
+
+def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=None):
+    swept = sorted(points[0]) if points else []
+    tstop = _tstop(condition)
+    deck = [f"* {cell.name} arcs at {corner.name}"]
+    deck += model_header(corner, pdk)
+    deck.append("")
+
+    deck += cell_text(cell, swept)
+    deck.append("")
+    for name in swept:
+        deck.append(f".param {width_parameter(name)}={points[0][name]:g}")
+
+    nodes = []
+    for pin in cell.pins:
+        if pin in GROUND_PINS:
+            nodes.append("0")
+        elif pin in SUPPLY_PINS:
+            nodes.append("vpwr")
+        else:
+            nodes.append(pin.lower())
+    deck.append(f"vsupply vpwr 0 {corner.vdd:g}")
+    for pin in cell.inputs:
+        deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {tstop:g} 0)")
+    deck.append(f"xdut {' '.join(nodes)} {cell.name}")
+    deck.append(f"cload {cell.output.lower()} 0 {condition.load:g}")
+
+    deck += [".control", "set num_threads=1"]
+    for index, point in enumerate(points):
+        if index:
+            deck += [f"alterparam {width_parameter(name)}={point[name]:g}" for name in swept]
+            deck.append("reset")
+        for number, arc in enumerate(arcs):
+            for pin in cell.inputs:
+                values = _pwl(arc, pin, corner.vdd, tstop, condition.ramp)
+                deck.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(values)} ]")
+            deck.append(f"tran {PRINT_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
+            deck += _measure_lines(arc, corner.vdd, node)
+            deck.append(f"echo {MARK} point={index} arc={number}"
+                        " delay=$&delay slew=$&slew hold=$&hold end=$&tend" + (" node=$&node" if node else ""))
+            deck.append("destroy all")
+    deck += [".endc", ".end", ""]
+
+    path = Path(run_dir) / "deck.sp"
+    path.write_text("\n".join(deck))
+    (Path(run_dir) / ".spiceinit").write_text(spiceinit())
+    return path
+
+
+# ngspice
+
+def new_run_dir(label, run_root=RUN_ROOT):
+    Path(run_root).mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{label}-", dir=run_root))
+
+
+def run_ngspice(deck):
+    deck = Path(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SweepError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (deck.parent / "ngspice.log").write_text(output)
+    return output
+
+
+def ngspice_errors(output):
+    pattern = re.compile(r"error|failed|aborted|too small|interrupted", re.IGNORECASE)
+    return [line.strip() for line in output.splitlines() if pattern.search(line)][:8]
+
+
+def read_marks(output):
+    marks = []
+    for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != MARK:
+            continue
+        fields = {}
+        for word in words[1:]:
+            key, equals, value = word.partition("=")
+            if not equals:
+                raise SweepError(f"garbled ngspice result line: {line.strip()!r}")
+            fields[key] = value
+        marks.append(fields)
+    return marks
+
+
+def _number(fields, key, where):
+    text = fields.get(key, "")
+    if not text:
+        raise SweepError(f"{where}: measure {key!r} failed")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"{where}: unreadable {key!r} value {text!r} in ngspice output") from None
+    if not math.isfinite(value):
+        raise SweepError(f"{where}: {key!r} is {text}")
+    return value
+
+
+def point_label(point):
+    return " ".join(f"{name}={width:g}" for name, width in sorted(point.items())) or "as drawn"
+
+
+def check_hold(arc, extreme, vdd, where):
+    moved = extreme >= vdd / 2 if arc.edge == "rise" else extreme <= vdd / 2
+    if moved:
+        raise SweepError(f"{where}: {arc.output} switched on the side inputs"
+                         f" ({extreme:.3g} V against a {vdd / 2:g} V threshold)")
+
+
+def parse_results(output, cell, corner, arcs, points, condition, node=None):
+    try:
+        marks = read_marks(output)
+    except SweepError as error:
+        raise SweepError(f"{cell.name} at {corner.name}: {error}") from None
+    found = {}
+    for fields in marks:
+        try:
+            found[int(fields["point"]), int(fields["arc"])] = fields
+        except (KeyError, ValueError):
+            raise SweepError(f"{cell.name} at {corner.name}: garbled ngspice result {fields}") from None
+
+    tstop = _tstop(condition)
+    results = {}
+    for index, point in enumerate(points or [{}]):
+        for number, arc in enumerate(arcs):
+            where = f"{cell.name} at {corner.name}, point {point_label(point)}, arc {arc.name}"
+            fields = found.get((index, number))
+            if fields is None:
+                errors = "; ".join(ngspice_errors(output)) or "no result line"
+                raise SweepError(f"{where}: ngspice stopped ({errors})")
+            try:
+                end = _number(fields, "end", where)
+                if end < tstop - PRINT_STEP:
+                    raise SweepError(f"{where}: transient stopped at {end:g} s of {tstop:g} s")
+                check_hold(arc, _number(fields, "hold", where), corner.vdd, where)
+                delay = _number(fields, "delay", where)
+                slew = _number(fields, "slew", where)
+                reached = _number(fields, "node", where) if node else None
+            except SweepError as error:
+                errors = ngspice_errors(output)
+                raise SweepError(f"{error} ({'; '.join(errors)})" if errors else str(error)) from None
+            if delay <= 0 or slew <= 0:
+                raise SweepError(f"{where}: non-positive delay {delay:g} s or slew {slew:g} s")
+            results[index, arc.name] = Measurement(delay, slew, reached)
+    return results
+
+
+def simulate(cell, corner, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None):
+    arcs = arcs or threshold_arcs(cell.inputs, cell.output)
+    condition = condition or balance_condition()
+    points = points or [{}]
+    for arc in arcs:
+        missing = [pin for pin in cell.inputs if pin not in dict(arc.start)]
+        if missing:
+            raise SweepError(f"arc {arc.name} sets no starting level for {', '.join(missing)}")
+    for point in points:
+        if sorted(point) != sorted(points[0]):
+            raise SweepError("every point must size the same devices")
+        for name, width in point.items():
+            check_width(cell, name, width)
+    run_dir = new_run_dir(f"{cell.name}-{corner.name}", run_root)
+    deck = write_deck(cell, corner, arcs, points, condition, run_dir, pdk, node)
+    return parse_results(run_ngspice(deck), cell, corner, arcs, points, condition, node)
+
+
+def sweep(cell, corners, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None):
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        jobs = {corner.name: pool.submit(simulate, cell, corner, points, arcs, condition, run_root, pdk, node)
+                for corner in corners}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+# balance
+
+def arc_ratios(results, arcs, index=0):
+    rows = []
+    pins = list(dict.fromkeys(arc.pin for arc in arcs))
+    for pin in pins:
+        rise = next(arc for arc in arcs if arc.pin == pin and arc.edge == "rise")
+        fall = next(arc for arc in arcs if arc.pin == pin and arc.edge == "fall")
+        rise_delay = results[index, rise.name].delay
+        fall_delay = results[index, fall.name].delay
+        rows.append((f"{pin}->{rise.output}", rise_delay, fall_delay, rise_delay / fall_delay))
+    return rows
+
+
+def imbalance(ratio):
+    return max(ratio, 1.0 / ratio)
+
+
+def worst_ratio(ratios):
+    if not ratios:
+        raise SweepError("no ratios to judge")
+    return max(ratios, key=imbalance)
+
+
+def in_band(ratio, band):
+    low, high = band
+    return low - 1e-9 <= ratio <= high + 1e-9
+
+
+def passes(candidate, bands):
+    return all(in_band(ratio, bands[corner]) for corner, ratios in candidate.ratios.items()
+               for ratio in ratios)
+
+
+def choose(candidates, bands, corner="tt_025C_1v80"):
+    passing = [candidate for candidate in candidates if passes(candidate, bands)]
+    if not passing:
+        return None
+
+    # balance is compared to four places of log ratio, so that the narrower of two near-equal points wins
+    def rank(candidate):
+        spread = max(abs(math.log(ratio)) for ratio in candidate.ratios[corner])
+        return candidate.folded, round(spread, 4), candidate.width
+
+    return min(passing, key=rank)
+
+
+# switch figures
+
+def switch_figures(corner, condition, run_root=RUN_ROOT, pdk=None, width=1.0,
+                   nfet_model=NFET_MODEL, pfet_model=PFET_MODEL):
+    small, large = 10e-15 * width, 20e-15 * width
+    vdd = corner.vdd
+    ramp = condition.ramp
+    tstop = EDGE_START + ramp + 3e-9
+    rising = f"pwl(0 0 {EDGE_START:g} 0 {EDGE_START + ramp:g} {vdd:g})"
+    falling = f"pwl(0 {vdd:g} {EDGE_START:g} {vdd:g} {EDGE_START + ramp:g} 0)"
+    nfet = f"{nfet_model} w={width:g} l=0.15"
+    pfet = f"{pfet_model} w={width:g} l=0.15"
+
+    deck = [f"* switch figures at {corner.name}"] + model_header(corner, pdk) + [
+        f"vsupply vpwr 0 {vdd:g}",
+        f"vgn gn 0 {rising}",
+        f"vgp gp 0 {falling}",
+        f"xn1 dn1 gn 0 0 {nfet}", f"cn1 dn1 0 {small:g}",
+        f"xn2 dn2 gn 0 0 {nfet}", f"cn2 dn2 0 {large:g}",
+        f"xp1 dp1 gp vpwr vpwr {pfet}", f"cp1 dp1 0 {small:g}",
+        f"xp2 dp2 gp vpwr vpwr {pfet}", f"cp2 dp2 0 {large:g}",
+        f".ic v(dn1)={vdd:g} v(dn2)={vdd:g} v(dp1)=0 v(dp2)=0",
+        f"vqgn qgn 0 {rising}", f"xng 0 qgn 0 0 {nfet}",
+        f"vqgp qgp 0 {falling}", f"xpg vpwr qgp vpwr vpwr {pfet}",
+        f"vqdn qdn 0 {rising}", f"xnd qdn 0 0 0 {nfet}",
+        f"vqdp qdp 0 {falling}", f"xpd qdp vpwr vpwr vpwr {pfet}",
+        ".control", "set num_threads=1",
+        f"tran {PRINT_STEP:g} {tstop:g} 0 {MAX_STEP:g}",
+        f"meas tran dn1 trig v(gn) val={vdd / 2:g} rise=1 targ v(dn1) val={vdd / 2:g} fall=1",
+        f"meas tran dn2 trig v(gn) val={vdd / 2:g} rise=1 targ v(dn2) val={vdd / 2:g} fall=1",
+        f"meas tran dp1 trig v(gp) val={vdd / 2:g} fall=1 targ v(dp1) val={vdd / 2:g} rise=1",
+        f"meas tran dp2 trig v(gp) val={vdd / 2:g} fall=1 targ v(dp2) val={vdd / 2:g} rise=1",
+        f"meas tran qgn integ i(vqgn) from=0 to={tstop:g}",
+        f"meas tran qgp integ i(vqgp) from=0 to={tstop:g}",
+        f"meas tran qdn integ i(vqdn) from=0 to={tstop:g}",
+        f"meas tran qdp integ i(vqdp) from=0 to={tstop:g}",
+        f"echo {MARK} dn1=$&dn1 dn2=$&dn2 dp1=$&dp1 dp2=$&dp2"
+        " qgn=$&qgn qgp=$&qgp qdn=$&qdn qdp=$&qdp",
+        ".endc", ".end", "",
+    ]
+    run_dir = new_run_dir(f"switch-{corner.name}", run_root)
+    path = run_dir / "deck.sp"
+    path.write_text("\n".join(deck))
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    output = run_ngspice(path)
+
+    where = f"switch figures of {nfet_model} and {pfet_model} at {corner.name}"
+    marks = read_marks(output)
+    if len(marks) != 1:
+        errors = "; ".join(ngspice_errors(output)) or "no result line"
+        raise SweepError(f"{where}: ngspice stopped ({errors})")
+    value = {key: _number(marks[0], key, where) for key in
+             ("dn1", "dn2", "dp1", "dp2", "qgn", "qgp", "qdn", "qdp")}
+
+    # the delay difference between two loads cancels the edge and self-loading
+    figures = {}
+    for kind, tag in (("nfet", "n"), ("pfet", "p")):
+        resistance = (value[f"d{tag}2"] - value[f"d{tag}1"]) / (math.log(2) * (large - small))
+        figures[kind] = {
+            "resistance": resistance * width,
+            "offset": value[f"d{tag}1"] - math.log(2) * resistance * small,
+            "gate": abs(value[f"qg{tag}"]) / vdd / width,
+            "drain": abs(value[f"qd{tag}"]) / vdd / width,
+        }
+    return figures
+
+
+# command line
+
+def parse_widths(text):
+    widths = {}
+    for item in filter(None, text.split(",")):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise SweepError(f"--set expects NAME=WIDTH, got {item!r}")
+        try:
+            widths[name.strip()] = float(value)
+        except ValueError:
+            raise SweepError(f"--set width {value!r} is not a number") from None
+    return widths
+
+
+def parse_grid(text):
+    names, equals, values = text.partition("=")
+    if not equals:
+        raise SweepError(f"--grid expects NAME[+NAME]=VALUES, got {text!r}")
+    try:
+        if ":" in values:
+            start, stop, step = (float(part) for part in values.split(":"))
+            count = int(round((stop - start) / step)) + 1
+            if count < 1:
+                raise ValueError
+            widths = [round(start + step * number, 4) for number in range(count)]
+        else:
+            widths = [float(value) for value in values.split(",")]
+    except ValueError:
+        raise SweepError(f"--grid values must be a comma list or START:STOP:STEP, got {values!r}") from None
+    return names.split("+"), widths
+
+
+def grid_points(fixed, grids):
+    axes = [[{name: width for name in names} for width in widths] for names, widths in grids]
+    points = []
+    for combination in itertools.product(*axes) if axes else [()]:
+        point = dict(fixed)
+        for part in combination:
+            point.update(part)
+        points.append(point)
+    return points
+
+
+def _complete(cell, point, names):
+    return {name: point.get(name, cell.devices[name].width) for name in names}
+
+
+def print_table(rows):
+    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        print("  ".join(str(value).rjust(width) for value, width in zip(row, widths)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cellgen.sweep")
+    parser.add_argument("netlist", nargs="?")
+    parser.add_argument("--output", help="output pin, for a netlist without *.PININFO")
+    parser.add_argument("--corner", action="append", default=[])
+    parser.add_argument("--set", dest="fixed", action="append", default=[])
+    parser.add_argument("--grid", action="append", default=[])
+    parser.add_argument("--node")
+    parser.add_argument("--switch-figures", action="store_true")
+    parser.add_argument("--nfet-model", default=NFET_MODEL)
+    parser.add_argument("--pfet-model", default=PFET_MODEL)
+    arguments = parser.parse_args(argv)
+
+    try:
+        known = load_corners()
+        names = arguments.corner or list(known)
+        missing = [name for name in names if name not in known]
+        if missing:
+            raise SweepError(f"unknown corner {missing[0]!r}; known: {', '.join(known)}")
+        corners = [known[name] for name in names]
+        condition = balance_condition()
+        started = time.monotonic()
+
+        if arguments.switch_figures:
+            models = {"nfet": arguments.nfet_model, "pfet": arguments.pfet_model}
+            rows = [("corner", "model", "R kohm.um", "t0 ps", "Cg fF/um", "Cd fF/um")]
+            for corner in corners:
+                figures = switch_figures(corner, condition, nfet_model=models["nfet"],
+                                         pfet_model=models["pfet"])
+                for kind, figure in figures.items():
+                    rows.append((corner.name, models[kind], f"{figure['resistance'] / 1e3:.2f}",
+                                 f"{figure['offset'] * 1e12:.1f}",
+                                 f"{figure['gate'] * 1e15:.3f}", f"{figure['drain'] * 1e15:.3f}"))
+            print_table(rows)
+            print(f"elapsed {time.monotonic() - started:.1f} s")
+            return 0
+
+        if not arguments.netlist:
+            raise SweepError("a netlist is required")
+        cell = read_cell(arguments.netlist, arguments.output)
+        fixed = {}
+        for text in arguments.fixed:
+            fixed.update(parse_widths(text))
+        grids = [parse_grid(text) for text in arguments.grid]
+        sized = list(dict.fromkeys(list(fixed) + [name for names, _ in grids for name in names]))
+        for name in sized:
+            if name not in cell.devices:
+                raise SweepError(f"{cell.name} has no sized device {name}")
+        points = [_complete(cell, point, sized) for point in grid_points(fixed, grids)]
+
+        arcs = threshold_arcs(cell.inputs, cell.output)
+        bands = ratio_bands()
+        for corner in corners:
+            if corner.name not in bands:
+                raise SweepError(f"no ratio band for corner {corner.name}")
+        results = sweep(cell, corners, points, arcs, condition, node=arguments.node)
+        elapsed = time.monotonic() - started
+    except SweepError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
+
+    candidates = []
+    summary = [tuple(sized) + ("folded",) + tuple(
+        f"{corner.name[:2]} {pin}" for corner in corners for pin in cell.inputs) + ("in band",)]
+    for index, point in enumerate(points):
+        ratios = {corner.name: [row[3] for row in arc_ratios(results[corner.name], arcs, index)]
+                  for corner in corners}
+        folded = any(is_folded(cell.devices[name].kind, width) for name, width in point.items())
+        candidate = Candidate(index, folded, sum(point.values()), ratios)
+        candidates.append(candidate)
+        summary.append(tuple(f"{point[name]:.2f}" for name in sized) + ("yes" if folded else "no",)
+                       + tuple(f"{ratio:.3f}" for corner in corners for ratio in ratios[corner.name])
+                       + ("yes" if passes(candidate, bands) else "no",))
+
+    chosen = 0
+    if len(points) > 1:
+        print_table(summary)
+        print()
+        names = [corner.name for corner in corners]
+        best = choose(candidates, bands, "tt_025C_1v80" if "tt_025C_1v80" in names else names[0])
+        if best is None:
+            print("no point meets the ratio bands at every corner")
+            return 1
+        chosen = best.label
+        print(f"chosen: {point_label(points[chosen])}")
+
+    node = arguments.node
+    rows = [("arc", "corner", "rise ps", "fall ps", "ratio", "band")
+            + ((f"{node} in rise ps", f"{node} in fall ps") if node else ())]
+    for corner in corners:
+        for arc, rise, fall, ratio in arc_ratios(results[corner.name], arcs, chosen):
+            verdict = "in" if in_band(ratio, bands[corner.name]) else "OUT"
+            row = (arc, corner.name, f"{rise * 1e12:.1f}", f"{fall * 1e12:.1f}", f"{ratio:.3f}", verdict)
+            if node:
+                row += tuple(f"{results[corner.name][chosen, f'{arc} {edge}'].node * 1e12:.1f}"
+                             for edge in ("rise", "fall"))
+            rows.append(row)
+    print_table(rows)
+    print(f"{len(points)} point(s), {len(corners)} corner(s), elapsed {elapsed:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+Design Review
+=============
+
+This record lists every case found against the architecture of igneous-lint,
+with its severity, the change made for it and the test or run that guards the
+change. Severity is high when a case stops a required flow or lets a planted
+fault pass, medium when it gives a wrong result on some cells or under some
+conditions, low when it concerns a model detail, and a note when nothing needs
+to change.
+
+The work is delivered in parts, and a guard that is not built yet comes with a
+later part. The parts are named as follows in the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Delivers
+   * - th22_1 (current)
+     - th22_1 through layout and ``signoff run`` in CI, with the cell template
+       and the z3 transistor order
+   * - thxor0_1 and th24comp_1
+     - both cells through layout and ``signoff run``
+   * - Liberty
+     - Verilog models and the Liberty characterisation of the three central
+       cells (th22_1, thxor0_1, th24comp_1) at tt and ss, so that signoff's
+       logic, liberty and arcs pass
+   * - routed block
+     - the dual-rail XOR block through ORFS and ``signoff`` [routed]
+   * - grid and wells
+     - the QA kit's grid and wells checks with their faults and cases
+   * - pin access
+     - the QA kit's access check with its fault and cases
+   * - balance
+     - the QA kit's balance check, the LEF faults and the rise fault
+   * - XOR cells
+     - xor2_1, xnor2_1 and xor3_1
+   * - kit comparison
+     - comparison with the nearest kit cells, and the datasheets
+   * - sky130_fd_sc_hd run
+     - the QA kit over sky130_fd_sc_hd and its report
+
+First round
+-----------
+
+The first round was held on the architecture as first written. Its cases were
+worked with the kit's files and short ngspice, Yosys and OpenSTA runs. The
+measured figures quoted below come from such runs, whose commands are not kept
+in this repository. The architecture now carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The layout rules allow a 0.36 um nfet under areaid.standardc, but the
+       nfet_01v8 bins of libs.tech/combined start at 0.42 um. ngspice stops
+       with "could not find a valid modelname" on a hold1 nfet drawn at 0.36,
+       at tt and at ss.
+     - high
+     - Every nfet and pfet is at least 0.42 um wide. The 0.36 um width
+       remains a layout-rule fact only.
+     - * ``tests/test_model_bins.py`` holds every CDL width and finger in
+         ``cells/*/*.cdl`` to a model bin of libs.tech/combined and refuses a
+         0.36 um nfet. Now, in part.
+       * signoff's logic and arcs runs on the cells come with the Liberty
+         part.
+   * - 2
+     - ORFS synthesis reads Liberty with ``-wb`` and stops on the statetable's
+       internal node ("Can't resolve wire name IQ in th22_1"), so no block can
+       be routed.
+     - high
+     - IQ is declared as ``pin (IQ) { direction : internal ; }``.
+     - * A test that runs ORFS's two read_liberty lines and OpenSTA on
+         ``lib/*.lib`` comes with the Liberty part.
+       * ``make block`` comes with the routed block.
+   * - 3
+     - Loading the combined models through ``.lib sky130.lib.spice`` costs
+       about 9 s in every ngspice process. With one process per grid point
+       (104 edges per point over nine cells, 49 points, two corners) the
+       characterisation takes about 12 h on two cores.
+     - high
+     - Decks include the corner's model files directly, as signoff's own
+       decks do, which loads in about 0.3 s. Each cell and corner is one
+       session that loops inside ``.control`` with a 10 ps maximum step.
+       The 18 sessions are counted and the count is printed.
+     - * The direct model loading is used now by the schematic sizing sweep
+         (``cellgen/sweep.py``, ``tests/test_sweep.py``).
+       * The characterisation stage with its printed time, and the test that
+         holds the 10 ps step to a 1 ps run within 0.5 ps at one point, come
+         with the Liberty part.
+   * - 4
+     - On threshold gates a rise through A needs B high and a fall needs B
+       low, so groups split by ``when`` each hold one edge. Balance then finds
+       no pair to judge, and the rise_doubled fault would pass.
+     - high
+     - Single-edge groups of one related pin, output and sense are joined,
+       the slowest rise against the slowest fall. An edge without a partner
+       is reported as one-sided and not judged. The project's Liberty writes
+       one group per pin and sense.
+     - * Unit tests with split groups in both orders and the rise_doubled
+         fault come with the balance check.
+       * The one-group Liberty comes with the Liberty part.
+   * - 5
+     - The balance point is a grid point in only 5 of 414 kit cells (the load
+       axis of xor2_1 has 6.20 and 14.35 fF either side of it), and inline
+       indices read 0.1224745 ns where the point is 0.1224740 ns.
+     - medium
+     - Each table is read by bilinear interpolation on its own axes. A point
+       outside a table's range cannot run. The project's index grid is
+       a22o_1's, which holds the point.
+     - A hand-calculated interpolation case between grid points, and an
+       out-of-range case that must exit with status 2, come with the balance
+       check.
+   * - 6
+     - Sizing at tt only is not enough. A four-high pfet reset stack slows 2.3
+       times from tt to ss against 1.7 for the set side, so a ratio of 0.80 at
+       tt lands near 0.61 (inverse 1.63) at ss.
+     - medium
+     - Cells are sized at both corners, to 0.8 to 1.25 at tt and within 1/1.5
+       to 1.5 at ss. A gate with a four-high reset stack aims at 0.9 or more
+       at tt.
+     - The balance bench rows at both corners and the balance check on both
+       Liberty files come with the balance check.
+   * - 7
+     - The kit's xor2_1 and xnor2_1 sit near 2.2 rise over fall. XOR cells
+       sized like them would fail balance.
+     - medium
+     - The two-corner sizing rule applies to every cell, the XOR cells
+       included.
+     - The balance bench and check on xor2_1, xnor2_1 and xor3_1 come with the
+       XOR cells.
+   * - 8
+     - The kit run has no way to say "not applicable". Nine WELLTAP and SPACER
+       cells of the kit have no Liberty cell, 19 cells have no signal pin and
+       58 pins are drawn on met1 only (RESET_B of dfrtp_1). The run would
+       exit with status 2 or report false access faults.
+     - medium
+     - Not applicable is allowed only for fixed reasons, which are printed.
+       A met1 pin is its own access candidate. Any other missing input cannot
+       run.
+     - * The tapvpwrvgnd_1 and dfrtp_1 RESET_B cases come with the pin-access
+         check.
+       * The case of a project cell removed from ``lib/``, which must fail,
+         comes with the balance check.
+   * - 9
+     - With access candidates only at li1 track crossings and one pad shape,
+       the met1 rows next to the rails are lost and 175 of 415 kit cells
+       (inv_1 among them) have a pin without a candidate, although ORFS routes
+       them.
+     - medium
+     - Candidates are placed on met1 rows at li1 tracks, at met1 tracks and
+       on the pin's centre line, with pads in both orientations.
+     - * The must-pass cases inv_1 and and3_1 come with the pin-access check.
+       * The comparison with OpenROAD's pin_access over the kit comes with
+         the sky130_fd_sc_hd run.
+   * - 10
+     - The z3 order has mirror-image ties and the solver versions were not
+       pinned. A new release could mirror a cell and fail the rebuilt check,
+       or run out of the same rlimit.
+     - medium
+     - A tie-breaking objective places the slots in device-name order. The
+       rlimit and the count used are recorded in CELL.order, and the solver
+       versions are pinned exactly in ``pyproject.toml``.
+     - * ``tests/test_order.py`` runs the order twice and expects the same
+         file, holds rlimit to a count and treats an unknown result as an
+         error. Now.
+       * A [[rebuilt]] entry in ``signoff/ncl.toml`` holds every committed
+         ``cells/*/*.order`` to the one rebuilt in CI under
+         ``build/order/``. Now.
+   * - 11
+     - A Verilog hold rule of "neither complete DATA nor complete NULL"
+       disagrees with thxor0_1 wired as one rail of a dual-rail XOR.
+     - low
+     - The model follows the statetable. X goes to 1 when the set function is
+       true, to 0 when every input is 0, and holds otherwise.
+     - signoff's logic run at tt and ss comes with the Liberty part.
+   * - 12
+     - A ratio of 0.8 at tt needs the four reset pfets of thxor0_1 near
+       1.2 um, folded into two fingers. The cell grows to about 15 sites,
+       about 2.1 times a22o_1.
+     - note
+     - None. Balance comes before area, and the area ratio stays a stretch
+       row. The order model and the template handle fingers.
+     - Comes with thxor0_1. The area row of the kit comparison bench comes
+       with the kit comparison. The estimate no longer holds with hvt pfets
+       (third round, case 2).
+
+The first round found these parts sound: the unithd template values (site,
+tracks, rails, the nwell, psdm and nsdm edge profiles and the inv_1 drive
+sizes) against the kit's GDS, the catch of nwell_pulled_in by abutment at the
+mirrored self-junction (315 junctions, under the limit of 500), width_off_site
+by the LEF size check, lef_pin_shifted and obs_removed by the LEF check,
+signoff's state machine on a statetable cell whose IQ is unknown at power-up,
+and Yosys and ABC with a statetable cell beside the kit library. The UNSAT core
+of CP-SAT was not tried, because ortools was not installed for that round.
+
+Second round
+------------
+
+The second round worked from the architecture and the specification alone.
+Nothing was simulated or run in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - Pin access is checked at one placement, but the met1 x tracks shift
+       against the cell from site to site. A pin can pass at one site and be
+       unreachable one site over.
+     - medium
+     - Access is solved at all 17 x track offsets, in the normal and the
+       mirrored (FN) orientation, and the cell fails if any of them is
+       infeasible. The finding names the offset.
+     - A test case that reproduces the example below comes with the pin-access
+       check. Until then the case stands on the pending list as
+       plan:check:access.
+
+Case 1 in detail
+~~~~~~~~~~~~~~~~
+
+Sites step by 0.46 um and met1 x tracks by 0.34 um. Their greatest common
+divisor is 0.02 um, so a cell meets 17 distinct track offsets across a row.
+The candidates of the first round use met1 tracks at x = 0.17 + 0.34k in the
+cell's own frame, which is only one of the 17.
+
+As an example, take a pin whose li1 runs from x = 0.40 to 1.00 and met1 of
+another net that starts at x = 0.765 and runs to the right. In the cell's own
+frame the met1 track at 0.51 is free, because its mcon lies on the li1 and its
+pad ends 0.14 um short of the other met1. One site over, the tracks fall at
+0.39, where the mcon leaves the li1, and at 0.73, where the pad hits the met1.
+The li1 track at 0.69 and the pin's centre line at 0.70 are blocked by the
+same met1 at every site, so the pin cannot be reached there.
+
+The met1 rows in y are the same in every row, also in a flipped row, because
+the row height of 2.72 um is eight met1 pitches. The comparison with OpenROAD
+over the kit cannot expose the case, since OpenROAD reaches every pin of every
+kit cell.
+
+The severity is medium. The check would pass a cell that the router cannot
+reach at some sites, which is a false pass on the very property it checks, but
+only for pins with little clearance, and a pin that is blocked at every site
+(the pin_boxed_in fault) is still caught.
+
+The rule is part of the QA kit's description (igneous-lint QA Kit, section
+Access). The pin-access check itself is not built yet.
+
+Third round: hvt pfets and the kit's hvtp and npc bands
+-------------------------------------------------------
+
+The first layout of th22_1 used standard-Vt pfets (pfet_01v8) and drew no
+hvtp. It passed DRC, LVS, extraction, LEF and originality, but failed the
+abutment check with hvtp.1 and hvtp.2 wherever kit cells in mirrored rows met
+it only at a corner of the VPWR line. Every pfet of sky130_fd_sc_hd is hvt and
+every kit cell carries hvtp from y = 1.25 to 2.72 across its whole width.
+Strips of hvtp 0.19 um wide along both side edges then failed hvtp.2 between
+rows whose cells are offset by a site. A band along the top edge alone would
+hold the pfets below 2.35 um and is only 0.19 um tall in an outermost row.
+
+The change: every pfet is pfet_01v8_hvt, and the template draws the kit's
+hvtp band (y 1.25 to 2.72) and the kit's npc band (y 0.975 to 1.345) across
+the full width. The nfets are unchanged. The round was held before the change
+was built, on th22_1 as drawn, with ngspice on the combined models and the
+kit's GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - Sized on the schematic, th22_1 with 0.65 um set nfets and 1.0 um hvt
+       reset pfets reads 0.813 rise over fall at tt on arc A, but 0.766 on
+       the netlist that signoff extracts. The CDL carries no junction areas,
+       so the schematic reads 0.04 to 0.05 high.
+     - medium
+     - th22_1 is sized with 0.42 um set nfets and 1.0 um reset pfets, which
+       needs no folding, and the chosen point is also simulated on the
+       extracted netlist: 0.891 and 0.958 at tt, 0.968 and 1.026 at ss.
+     - The extracted figures in the th22_1 sizing notes, now. The balance
+       bench on the extracted netlist comes with the Liberty part (pending
+       row ncl:spec:balance).
+   * - 2
+     - A four-high hvt reset stack (thxor0_1) needs 1.65 um pfets for 0.8 at
+       tt and 2.205 um for the 0.9 aim, that is three fingers, where
+       standard-Vt pfets needed two. tt binds rather than ss in every run.
+       The cell grows to an estimated 19 to 24 sites, 2.7 to 3.4 times
+       a22o_1, and its mean delay reads 1.28 times a22o_1's at tt on the
+       schematic. The template cannot yet draw rows of unequal length.
+     - medium
+     - None for th22_1. thxor0_1 takes the fingers it needs (two of 0.825 um
+       reach 0.8 at tt), or a tapered stack, and the template learns rows of
+       unequal length. Area and delay stay stretch rows.
+     - Comes with thxor0_1.
+   * - 3
+     - An extra npc rectangle that reached th22_1's left edge from y = 0.745
+       left 0.255 um to the npc of conb_1, the tie cell that the flow places,
+       under the 0.27 um of npc.2. The abutment check did not place conb_1.
+     - low
+     - The contact on the X hold gate moved into the npc band (y 1.075 to
+       1.245), so that no npc of ours meets a side edge outside the band, and
+       conb_1 joins the abutment check through ``library.abuts``.
+     - signoff abutment with conb_1, now.
+   * - 4
+     - The locked site specification holds the nwell, psdm and nsdm edge
+       profiles but not hvtp, so the wells check could not catch the fault
+       that started this round. All 437 kit cells carry hvtp from 1.25 to
+       2.72 on both side edges. npc is no fixed profile (conb_1 runs from
+       0.905 to 1.345, decap_3 from 0.975 to 1.475).
+     - low
+     - The specification is locked and cannot change here. The case stands
+       on the pending list as plan:spec:hvtp-edge.
+     - signoff abutment guards the edges meanwhile.
+
+The round found these parts sound: pfet_01v8_hvt has bins from 0.42 um in
+libs.tech/combined at both corners, with the same edges as pfet_01v8. hvt
+pfets drive 134 against 183 uA/um at tt and 85 against 126 at ss. An output
+inverter of 0.65 um and 1.0 um hvt is what the kit's _1 cells use, so the
+comparison with the kit is like for like. With the two bands th22_1 passed DRC,
+abutment, LVS and LEF. pfet off-current falls from 282 to 3.3 pA/um at tt. The
+rise plus fall energy of a four-high cell rose from 65.9 to 68.0 fJ, within
+1.6 times a22o_1's.

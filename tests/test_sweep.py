@@ -1,0 +1,303 @@
+import math
+
+import pytest
+
+from cellgen import sweep
+from cellgen.sweep import Arc, SweepError
+
+TT = "tt_025C_1v80"
+SS = "ss_100C_1v60"
+
+RC_CELL = """\
+.SUBCKT rc A VGND X
+*.PININFO A:I VGND:I X:O
+R1 A X 10k
+.ENDS rc
+"""
+
+INVERTER_CELL = """\
+.SUBCKT inv A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+XN X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP X A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS inv
+"""
+
+BUFFER_CELL = """\
+.SUBCKT buf A B VGND VNB VPB VPWR X
+*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I X:O
+XN1 y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN2 X y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 X y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+RB B VGND 1k
+.ENDS buf
+"""
+
+CHAIN_CELL = """\
+.SUBCKT chain A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+XN1 y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN2 X y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 X y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS chain
+"""
+
+BROKEN_CELL = """\
+.SUBCKT broken A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+XN X A VGND VNB no_such_model_nfet w=0.65 l=0.15
+.ENDS broken
+"""
+
+INVERTER_ARCS = [Arc("A", "X", "rise", (("A", 1),)), Arc("A", "X", "fall", (("A", 0),))]
+FOLLOWER_ARCS = [Arc("A", "X", "rise", (("A", 0),)), Arc("A", "X", "fall", (("A", 1),))]
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return sweep.load_corners()
+
+
+@pytest.fixture(scope="module")
+def condition():
+    return sweep.balance_condition()
+
+
+def write_cell(folder, text):
+    path = folder / "cell.cdl"
+    path.write_text(text)
+    return sweep.read_cell(path)
+
+
+def ramp_rc_crossing(level, ramp, tau):
+    def response(t):
+        if t <= ramp:
+            return (t - tau * (1 - math.exp(-t / tau))) / ramp
+        return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+
+    low, high = 0.0, ramp + 20 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if response(middle) < level else (low, middle)
+    return low
+
+
+def test_rc_delay_and_slew_match_hand_calculation(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, RC_CELL)
+    results = sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path)
+
+    tau = 10e3 * condition.load
+    ramp = condition.ramp
+    delay = ramp_rc_crossing(0.5, ramp, tau) - ramp / 2
+    slew = ramp_rc_crossing(0.8, ramp, tau) - ramp_rc_crossing(0.2, ramp, tau)
+    for arc in FOLLOWER_ARCS:
+        measured = results[0, arc.name]
+        assert measured.delay == pytest.approx(delay, abs=0.5e-12)
+        assert measured.slew == pytest.approx(slew, abs=0.5e-12)
+
+
+def test_skewed_inverters_give_ratio_on_the_right_side(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, INVERTER_CELL)
+    points = [{"XN": 1.3, "XP": 0.42}, {"XN": 0.42, "XP": 2.0}]
+    results = sweep.simulate(cell, corners[TT], points, INVERTER_ARCS, condition, tmp_path)
+
+    (_, rise, fall, slow_rise), = sweep.arc_ratios(results, INVERTER_ARCS, 0)
+    assert rise > fall and slow_rise > 1.3
+    (_, rise, fall, fast_rise), = sweep.arc_ratios(results, INVERTER_ARCS, 1)
+    assert rise < fall and fast_rise < 1 / 1.3
+
+    expected = max((slow_rise, fast_rise), key=sweep.imbalance)
+    assert sweep.worst_ratio([slow_rise, fast_rise]) == expected
+    assert sweep.worst_ratio([fast_rise, slow_rise]) == expected
+
+
+@pytest.mark.parametrize("ratios, worst", [
+    ([1.2, 0.7], 0.7), ([0.7, 1.2], 0.7),
+    ([1.3, 0.8], 1.3), ([0.8, 1.3], 1.3),
+])
+def test_worst_ratio_takes_the_larger_imbalance(ratios, worst):
+    assert sweep.worst_ratio(ratios) == worst
+
+
+def test_worst_ratio_of_nothing_fails():
+    with pytest.raises(SweepError, match="no ratios"):
+        sweep.worst_ratio([])
+
+
+@pytest.mark.parametrize("corner, ratio, inside", [
+    (TT, 1.25, True), (TT, 1.26, False), (TT, 0.80, True), (TT, 0.79, False),
+    (SS, 1.50, True), (SS, 1.51, False), (SS, 0.67, True), (SS, 0.66, False),
+])
+def test_ratio_bands(corner, ratio, inside):
+    assert sweep.in_band(ratio, sweep.ratio_bands()[corner]) is inside
+
+
+def test_width_limits(tmp_path):
+    cell = write_cell(tmp_path, INVERTER_CELL)
+    sweep.check_width(cell, "XN", 0.42)
+    with pytest.raises(SweepError, match="below"):
+        sweep.check_width(cell, "XN", 0.41)
+    with pytest.raises(SweepError, match="grid"):
+        sweep.check_width(cell, "XN", 0.425)
+    with pytest.raises(SweepError, match="no sized device"):
+        sweep.check_width(cell, "XQ", 0.5)
+    assert not sweep.is_folded("nfet", 0.65) and sweep.is_folded("nfet", 0.66)
+    assert not sweep.is_folded("pfet", 1.00) and sweep.is_folded("pfet", 1.01)
+
+
+def candidate(label, folded, ratios_tt, ratios_ss=(1.0, 1.0), width=1.0):
+    return sweep.Candidate(label, folded, width, {TT: list(ratios_tt), SS: list(ratios_ss)})
+
+
+def test_choose_prefers_ratio_near_one_in_both_orders():
+    bands = sweep.ratio_bands()
+    near = candidate("near", False, (1.02, 0.97))
+    far = candidate("far", False, (1.10, 0.95))
+    assert sweep.choose([near, far], bands).label == "near"
+    assert sweep.choose([far, near], bands).label == "near"
+
+
+def test_choose_prefers_unfolded_and_drops_points_out_of_band():
+    bands = sweep.ratio_bands()
+    folded = candidate("folded", True, (1.0, 1.0))
+    unfolded = candidate("unfolded", False, (1.15, 0.9))
+    outside = candidate("outside", False, (1.0, 1.0), (1.0, 1.51))
+    assert sweep.choose([folded, unfolded, outside], bands).label == "unfolded"
+    assert sweep.choose([outside, unfolded, folded], bands).label == "unfolded"
+    assert sweep.choose([outside], bands) is None
+
+
+def test_choose_takes_the_narrower_of_equal_points_in_both_orders():
+    bands = sweep.ratio_bands()
+    narrow = candidate("narrow", False, (1.05, 0.95), width=2.8)
+    wide = candidate("wide", False, (1.05, 0.95), width=3.0)
+    assert sweep.choose([narrow, wide], bands).label == "narrow"
+    assert sweep.choose([wide, narrow], bands).label == "narrow"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("XSETA", "NAME=WIDTH"), ("XSETA=wide", "not a number"),
+])
+def test_bad_set_option_fails(text, message):
+    with pytest.raises(SweepError, match=message):
+        sweep.parse_widths(text)
+
+
+@pytest.mark.parametrize("text", ["XSETA", "XSETA=0.42:0.65", "XSETA=0.65:0.42:0.01", "XSETA=a,b"])
+def test_bad_grid_option_fails(text):
+    with pytest.raises(SweepError, match="--grid"):
+        sweep.parse_grid(text)
+
+
+def test_grid_points_tie_names_and_keep_fixed_widths():
+    grids = [sweep.parse_grid("XSETA+XSETB=0.42:0.44:0.01"), sweep.parse_grid("XRSTA=0.9,1.0")]
+    points = sweep.grid_points({"XRSTB": 1.0}, grids)
+    assert len(points) == 6
+    assert points[0] == {"XRSTB": 1.0, "XSETA": 0.42, "XSETB": 0.42, "XRSTA": 0.9}
+    assert points[-1] == {"XRSTB": 1.0, "XSETA": 0.44, "XSETB": 0.44, "XRSTA": 1.0}
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(SweepError, match="limits file not found"):
+        sweep.load_corners(tmp_path / "absent.toml")
+    (tmp_path / "empty.toml").write_text("kind = 'cells'\n")
+    with pytest.raises(SweepError, match=r"no \[\[corner\]\]"):
+        sweep.load_corners(tmp_path / "empty.toml")
+    with pytest.raises(SweepError, match=r"no \[balance\]"):
+        sweep.balance_condition(tmp_path / "empty.toml")
+    with pytest.raises(SweepError, match="balance_target"):
+        sweep.ratio_bands(tmp_path / "empty.toml")
+
+
+def test_hold_check_limits():
+    rise, fall = FOLLOWER_ARCS
+    sweep.check_hold(rise, 0.49 * 1.8, 1.8, "here")
+    with pytest.raises(SweepError, match="switched"):
+        sweep.check_hold(rise, 0.51 * 1.8, 1.8, "here")
+    sweep.check_hold(fall, 0.51 * 1.8, 1.8, "here")
+    with pytest.raises(SweepError, match="switched"):
+        sweep.check_hold(fall, 0.49 * 1.8, 1.8, "here")
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    with pytest.raises(SweepError, match="netlist not found"):
+        sweep.read_cell(tmp_path / "absent.cdl")
+    assert sweep.main([str(tmp_path / "absent.cdl")]) == 2
+    assert "netlist not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("output, message", [
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 end=nonsense\n", "unreadable 'end'"),
+    ("@sweep point=0 arc\n", "garbled"),
+    ("@sweep point=zero arc=0\n", "garbled"),
+    ("Circuit: rc\n", r"arc A->X rise: ngspice stopped"),
+    ("@sweep point=0 arc=0 delay= slew=5e-11 hold=0 end=1\n", "measure 'delay' failed"),
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 end=1e-9\n", "transient stopped"),
+])
+def test_garbled_output_fails(tmp_path, corners, condition, output, message):
+    cell = write_cell(tmp_path, RC_CELL)
+    with pytest.raises(SweepError, match=message):
+        sweep.parse_results(output, cell, corners[TT], FOLLOWER_ARCS, [{}], condition)
+
+
+def test_ngspice_error_names_the_arc(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, BROKEN_CELL)
+    with pytest.raises(SweepError, match=r"arc A->X rise: ngspice stopped .*no_such_model"):
+        sweep.simulate(cell, corners[TT], [{}], INVERTER_ARCS, condition, tmp_path)
+
+
+def test_output_moving_on_a_side_input_names_the_arc(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, BUFFER_CELL)
+    with pytest.raises(SweepError, match=r"arc B->X rise: X switched on the side inputs"):
+        sweep.simulate(cell, corners[TT], [{}], None, condition, tmp_path)
+
+
+def test_internal_node_delay_lies_between_input_and_output(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, CHAIN_CELL)
+    results = sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path, node="y")
+    for arc in FOLLOWER_ARCS:
+        measured = results[0, arc.name]
+        assert 0 < measured.node < measured.delay
+
+
+def test_missing_internal_node_names_the_arc(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, CHAIN_CELL)
+    with pytest.raises(SweepError, match=r"arc A->X rise: measure 'node' failed"):
+        sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path, node="absent")
+
+
+def test_arc_without_a_level_for_every_input_fails(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, BUFFER_CELL)
+    with pytest.raises(SweepError, match="no starting level for B"):
+        sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path)
+
+
+def test_model_header_reads_the_corner_section(corners):
+    header = sweep.model_header(corners[SS])
+    includes = [line for line in header if line.startswith(".include")]
+    assert any("parameters_fet_ss.spice" in line for line in includes)
+    assert any("corners/ss/specialized_cells.spice" in line for line in includes)
+    assert all('"/' in line for line in includes)
+    assert header[-1] == ".temp 100"
+
+
+def test_model_header_fails_clearly(monkeypatch, tmp_path, corners):
+    odd = sweep.Corner("odd", "xx", 1.8, 25)
+    with pytest.raises(SweepError, match="no .lib xx section"):
+        sweep.model_header(odd, sweep.pdk_root())
+    with pytest.raises(SweepError, match="model library not found"):
+        sweep.model_header(corners[TT], tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SweepError, match="PDK_ROOT is not set"):
+        sweep.model_header(corners[TT])
+
+
+def test_switch_figures_scale_with_width(tmp_path, corners, condition):
+    narrow = sweep.switch_figures(corners[TT], condition, tmp_path, width=1.0)
+    wide = sweep.switch_figures(corners[TT], condition, tmp_path, width=2.0)
+    for kind in ("nfet", "pfet"):
+        assert wide[kind]["resistance"] == pytest.approx(narrow[kind]["resistance"], rel=0.1)
+        assert wide[kind]["gate"] == pytest.approx(narrow[kind]["gate"], rel=0.1)
+    assert narrow["pfet"]["resistance"] > 1.5 * narrow["nfet"]["resistance"]

@@ -51,6 +51,23 @@ XN X A VGND VNB no_such_model_nfet w=0.65 l=0.15
 .ENDS broken
 """
 
+# ports as Magic writes them, with no *.PININFO
+EXTRACTED_CHAIN = """\
+* chain, extracted
+.subckt chain VGND VNB VPB VPWR A X
+X0 y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+X1 y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+X2 X y VGND VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.9 as=0.2 ps=1.9 w=0.65 l=0.15
+X3 X y VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+C0 X VGND 1e-16
+.ends chain
+"""
+
+EXTRACTED_GATE = """\
+.subckt gate X A VGND VNB VPB VPWR B
+.ends gate
+"""
+
 INVERTER_ARCS = [Arc("A", "X", "rise", (("A", 1),)), Arc("A", "X", "fall", (("A", 0),))]
 FOLLOWER_ARCS = [Arc("A", "X", "rise", (("A", 0),)), Arc("A", "X", "fall", (("A", 1),))]
 
@@ -65,10 +82,10 @@ def condition():
     return sweep.balance_condition()
 
 
-def write_cell(folder, text):
+def write_cell(folder, text, output=None):
     path = folder / "cell.cdl"
     path.write_text(text)
-    return sweep.read_cell(path)
+    return sweep.read_cell(path, output)
 
 
 def ramp_rc_crossing(level, ramp, tau):
@@ -301,3 +318,57 @@ def test_switch_figures_scale_with_width(tmp_path, corners, condition):
         assert wide[kind]["resistance"] == pytest.approx(narrow[kind]["resistance"], rel=0.1)
         assert wide[kind]["gate"] == pytest.approx(narrow[kind]["gate"], rel=0.1)
     assert narrow["pfet"]["resistance"] > 1.5 * narrow["nfet"]["resistance"]
+
+
+def test_output_option_takes_the_other_signal_ports_as_inputs(tmp_path):
+    cell = write_cell(tmp_path, EXTRACTED_GATE.replace(".ends", "R1 A X 1k\n.ends"), output="X")
+    assert cell.output == "X" and cell.inputs == ["A", "B"]
+    cell = write_cell(tmp_path, RC_CELL, output="X")
+    assert cell.output == "X" and cell.inputs == ["A"]
+
+
+def test_extracted_netlist_runs_with_output_option(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "chain.spice"
+    path.write_text(EXTRACTED_CHAIN)
+    runs = tmp_path / "runs"
+    monkeypatch.setattr(sweep, "new_run_dir", lambda label, run_root=None: sweep.Path(
+        sweep.tempfile.mkdtemp(prefix=f"{label}-", dir=runs.mkdir(exist_ok=True) or runs)))
+    assert sweep.main([str(path), "--output", "X", "--corner", TT]) == 0
+    printed = capsys.readouterr().out
+    assert "A->X" in printed and "1 point(s), 1 corner(s)" in printed
+
+
+@pytest.mark.parametrize("text, output, message", [
+    (EXTRACTED_CHAIN, None, r"no \*\.PININFO line in \.subckt chain; give the output pin with --output"),
+    (EXTRACTED_CHAIN, "Y", r"--output Y is not a signal port of \.subckt chain \(ports: A X\)"),
+    (EXTRACTED_CHAIN, "y", r"--output y is not a signal port"),
+    (EXTRACTED_CHAIN, "VPWR", r"--output VPWR is not a signal port"),
+    (RC_CELL, "A", r"--output A disagrees with \*\.PININFO, which marks \['X'\]"),
+    (RC_CELL.replace("X:O", "X:I"), None, r"need exactly one output .* or give it with --output"),
+    (".subckt lone X VGND\n.ends lone\n", "X", "has no input pins"),
+])
+def test_netlist_without_a_known_output_fails(tmp_path, text, output, message):
+    with pytest.raises(SweepError, match=message):
+        write_cell(tmp_path, text, output=output)
+
+
+def test_command_line_names_the_output_option(tmp_path, capsys):
+    path = tmp_path / "chain.spice"
+    path.write_text(EXTRACTED_CHAIN)
+    assert sweep.main([str(path), "--corner", TT]) == 2
+    assert "give the output pin with --output" in capsys.readouterr().err
+    assert sweep.main([str(path), "--output", "Z", "--corner", TT]) == 2
+    assert "--output Z is not a signal port" in capsys.readouterr().err
+
+
+def test_switch_figures_measure_the_hvt_pfet_by_default(tmp_path, corners, condition):
+    assert sweep.PFET_MODEL == "sky130_fd_pr__pfet_01v8_hvt"
+    hvt = sweep.switch_figures(corners[TT], condition, tmp_path)
+    standard = sweep.switch_figures(corners[TT], condition, tmp_path, pfet_model="sky130_fd_pr__pfet_01v8")
+    assert hvt["pfet"]["resistance"] > 1.2 * standard["pfet"]["resistance"]
+    assert hvt["nfet"]["resistance"] == pytest.approx(standard["nfet"]["resistance"], rel=1e-6)
+
+
+def test_switch_figures_of_an_unknown_model_fail(tmp_path, corners, condition):
+    with pytest.raises(SweepError, match="switch figures of .*no_such_pfet at tt_025C_1v80: ngspice stopped"):
+        sweep.switch_figures(corners[TT], condition, tmp_path, pfet_model="no_such_pfet")

@@ -16,7 +16,6 @@ namespace eval stdcell {
     variable gate_length 0.15
     variable cut 0.17
     variable diff_over_cut 0.04
-    variable cut_to_gate 0.055
     variable poly_to_diff 0.075
     variable overhang 0.25
     variable poly_over_cut_side 0.05
@@ -24,7 +23,6 @@ namespace eval stdcell {
     variable li_over_cut 0.08
     variable m1_over_cut_side 0.03
     variable m1_over_cut_end 0.06
-    variable li_rail_clear 0.255
 }
 
 proc stdcell::iu {value} {
@@ -34,11 +32,6 @@ proc stdcell::iu {value} {
 proc stdcell::rect {layer x1 y1 x2 y2} {
     box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
     paint $layer
-}
-
-proc stdcell::erase_rect {layer x1 y1 x2 y2} {
-    box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
-    erase $layer
 }
 
 # cell frame
@@ -291,16 +284,6 @@ proc stdcell::via {x y {direction horizontal}} {
     }
     rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-}
-
-proc stdcell::node_x {node} {
-    variable nodes
-    return [lindex $nodes $node]
-}
-
-proc stdcell::gate_x {slot} {
-    variable gates
-    return [lindex $gates $slot]
 }
 
 # signal pin: a 0.17 um square on li1 centred on a track crossing

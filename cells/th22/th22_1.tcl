@@ -1,5 +1,3 @@
-# th22_1 layout on the slots of th22_1.order (magic -dnull -noconsole, sky130A magicrc)
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root cellgen magic stdcell.tcl]

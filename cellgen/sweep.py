@@ -221,13 +221,12 @@ def read_cell(path, output=None):
         raise SweepError(f"bad .SUBCKT line in {path}: {lines[start]}")
     name, pins = words[1], words[2:]
 
-    directions = None
-    for line in lines[start:end]:
-        if line.upper().startswith("*.PININFO"):
-            directions = {} if directions is None else directions
-            for item in line.split()[1:]:
-                pin, _, direction = item.partition(":")
-                directions[pin] = direction.upper()
+    pininfo = [line for line in lines[start:end] if line.upper().startswith("*.PININFO")]
+    directions = {}
+    for line in pininfo:
+        for item in line.split()[1:]:
+            pin, _, direction = item.partition(":")
+            directions[pin] = direction.upper()
     supplies = set(GROUND_PINS + SUPPLY_PINS)
     signals = [pin for pin in pins if pin not in supplies]
 
@@ -235,12 +234,12 @@ def read_cell(path, output=None):
         if output not in signals:
             raise SweepError(f"{path}: --output {output} is not a signal port of .subckt {name}"
                              f" (ports: {' '.join(signals)})")
-        marked = [pin for pin in pins if (directions or {}).get(pin) == "O"]
+        marked = [pin for pin in pins if directions.get(pin) == "O"]
         if marked and marked != [output]:
             raise SweepError(f"{path}: --output {output} disagrees with *.PININFO, which marks {marked}")
         inputs = [pin for pin in signals if pin != output]
         outputs = [output]
-    elif directions is None:
+    elif not pininfo:
         raise SweepError(f"{path}: no *.PININFO line in .subckt {name}; give the output pin"
                          " with --output, and the other signal ports are taken as inputs")
     else:

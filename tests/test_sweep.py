@@ -321,7 +321,7 @@ def test_switch_figures_scale_with_width(tmp_path, corners, condition):
 
 
 def test_output_option_takes_the_other_signal_ports_as_inputs(tmp_path):
-    cell = write_cell(tmp_path, EXTRACTED_GATE.replace(".ends", "R1 A X 1k\n.ends"), output="X")
+    cell = write_cell(tmp_path, EXTRACTED_GATE, output="X")
     assert cell.output == "X" and cell.inputs == ["A", "B"]
     cell = write_cell(tmp_path, RC_CELL, output="X")
     assert cell.output == "X" and cell.inputs == ["A"]
@@ -330,9 +330,8 @@ def test_output_option_takes_the_other_signal_ports_as_inputs(tmp_path):
 def test_extracted_netlist_runs_with_output_option(tmp_path, monkeypatch, capsys):
     path = tmp_path / "chain.spice"
     path.write_text(EXTRACTED_CHAIN)
-    runs = tmp_path / "runs"
-    monkeypatch.setattr(sweep, "new_run_dir", lambda label, run_root=None: sweep.Path(
-        sweep.tempfile.mkdtemp(prefix=f"{label}-", dir=runs.mkdir(exist_ok=True) or runs)))
+    original = sweep.new_run_dir
+    monkeypatch.setattr(sweep, "new_run_dir", lambda label, run_root=None: original(label, tmp_path))
     assert sweep.main([str(path), "--output", "X", "--corner", TT]) == 0
     printed = capsys.readouterr().out
     assert "A->X" in printed and "1 point(s), 1 corner(s)" in printed
@@ -344,9 +343,9 @@ def test_extracted_netlist_runs_with_output_option(tmp_path, monkeypatch, capsys
     (EXTRACTED_CHAIN, "y", r"--output y is not a signal port"),
     (EXTRACTED_CHAIN, "VPWR", r"--output VPWR is not a signal port"),
     (RC_CELL, "A", r"--output A disagrees with \*\.PININFO, which marks \['X'\]"),
-    (RC_CELL.replace("X:O", "X:I"), None, r"need exactly one output .* or give it with --output"),
+    (RC_CELL.replace("X:O", "X:I"), None, r"found \[\] \(or give it with --output\)"),
     (".subckt lone X VGND\n.ends lone\n", "X", "has no input pins"),
-])
+], ids=["no pininfo", "not a port", "inner node", "supply", "disagrees", "no output", "no inputs"])
 def test_netlist_without_a_known_output_fails(tmp_path, text, output, message):
     with pytest.raises(SweepError, match=message):
         write_cell(tmp_path, text, output=output)

@@ -12,7 +12,8 @@ z.
 Circuit
 -------
 
-Every device is sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 at
+The nfets are sky130_fd_pr__nfet_01v8 and the pfets are
+sky130_fd_pr__pfet_01v8_hvt, as in the cells of sky130_fd_sc_hd, all at
 L = 0.15 um. The B device of each stack is placed at z and the A device at the
 rail, as in the netlist. Widths are in um.
 
@@ -38,7 +39,7 @@ rail, as in the netlist. Widths are in um.
    * - reset
      - pulls z high when A and B are low
      - XRSTB
-     - 0.98
+     - 1.00
      - pfet, gate B, z to rp
    * -
      -
@@ -74,6 +75,23 @@ rail, as in the netlist. Widths are in um.
 The hold devices and the output inverter are fixed. Only the set and reset
 stacks are sized. No device is folded, because every nfet is at most 0.65 um
 and every pfet at most 1.00 um wide.
+
+The cell was first sized with standard-Vt pfets and drawn without hvtp, and
+that layout failed hvtp.1 and hvtp.2 where kit cells in mirrored rows met it.
+The pfets are now hvt, and the template draws the kit's hvtp band from
+y = 1.25 to 2.72 across the full width (Design Review, section Third round:
+hvt pfets and the kit's hvtp and npc bands).
+
+The area of th22_1 is the figure th22_1.area_um2 of
+``signoff run signoff/ncl.toml --only lvs``. The size of maj3_1 is the SIZE
+line of its macro in the kit's LEF.
+
+=========================  =====  ==========  ===========  ==========
+Cell                       Sites  Width (um)  Height (um)  Area (um2)
+=========================  =====  ==========  ===========  ==========
+th22_1                     8      3.68        2.72         10.01
+sky130_fd_sc_hd__maj3_1    8      3.68        2.72         10.01
+=========================  =====  ==========  ===========  ==========
 
 Balance rule
 ------------
@@ -124,14 +142,14 @@ only overlap and fringe capacitance.
 
 Command: ``python -m cellgen.sweep --switch-figures --corner tt_025C_1v80 --corner ss_100C_1v60``
 
-============  ======  ===========  =======  ==========  ==========
-Corner        Device  R (kohm.um)  t0 (ps)  Cg (fF/um)  Cd (fF/um)
-============  ======  ===========  =======  ==========  ==========
-tt_025C_1v80  nfet    3.88         34.7     1.258       0.396
-tt_025C_1v80  pfet    7.90         53.2     1.097       0.228
-ss_100C_1v60  nfet    4.57         53.6     1.212       0.416
-ss_100C_1v60  pfet    10.13        56.4     1.096       0.246
-============  ======  ===========  =======  ==========  ==========
+============  =============  ===========  =======  ==========  ==========
+Corner        Model          R (kohm.um)  t0 (ps)  Cg (fF/um)  Cd (fF/um)
+============  =============  ===========  =======  ==========  ==========
+tt_025C_1v80  nfet_01v8      3.88         34.7     1.258       0.396
+tt_025C_1v80  pfet_01v8_hvt  10.60        62.9     1.004       0.255
+ss_100C_1v60  nfet_01v8      4.57         53.6     1.212       0.416
+ss_100C_1v60  pfet_01v8_hvt  14.69        69.2     0.991       0.270
+============  =============  ===========  =======  ==========  ==========
 
 Elmore model
 ~~~~~~~~~~~~
@@ -157,132 +175,105 @@ A switches the device at the rail and also moves the inner node. For z falling
 and likewise with the reset pfets, C_rp and t_X = ln2 * R_n / 0.65 * C_X for z
 rising (X falling). The delay of an edge is t_z + t_X.
 
-With the set nfets at their largest unfolded width of 0.65 um, the model puts
-both tt ratios at 1.00 with reset pfets of 0.81 um. The figures for that hand
-point follow.
+The figures below are worked by hand from the switch figures above. With the
+set nfets at their largest unfolded width of 0.65 um, the model comes closest
+to a ratio of 1.0 at tt with reset pfets of 0.70 um.
 
 ========  ====  =====  =====
 Quantity  Unit  tt     ss
 ========  ====  =====  =====
-C_z       fF    2.62   2.63
-C_X       fF    10.40  10.41
+C_z       fF    2.53   2.53
+C_X       fF    10.39  10.39
 C_sn      fF    0.51   0.54
-C_rp      fF    0.37   0.40
+C_rp      fF    0.36   0.38
 ========  ====  =====  =====
 
 =====  ======  ===========  ===========  ===========  ===========  =====
 Input  Corner  z fall (ps)  X rise (ps)  z rise (ps)  X fall (ps)  Ratio
 =====  ======  ===========  ===========  ===========  ===========  =====
-A      tt      23.8         56.9         37.9         43.0         0.998
-B      tt      21.7         56.9         35.4         43.0         1.002
-A      ss      28.3         73.1         49.1         50.7         1.016
-B      ss      25.6         73.1         45.6         50.7         1.025
+A      tt      23.1         76.3         56.9         43.0         0.995
+B      tt      20.9         76.3         53.1         43.0         1.012
+A      ss      27.3         105.8        79.0         50.6         1.026
+B      ss      24.6         105.8        73.5         50.6         1.051
 =====  ======  ===========  ===========  ===========  ===========  =====
 
 The rise delay is z fall plus X rise, and the fall delay is z rise plus X fall
-(for example 80.7 ps and 80.9 ps for A at tt).
+(for example 99.4 ps and 99.9 ps for A at tt).
 
 Simulated sizing
 ----------------
 
-Every ngspice figure below comes from ``python -m cellgen.sweep`` on the
-schematic in ``cells/th22/th22_1.cdl``. Each row of a table is one width
+Every figure in this section comes from ngspice through the sweep tool on the
+schematic in ``cells/th22/th22_1.cdl``. Each row of a grid table is one width
 point, and the ratio columns give rise over fall for each input and corner.
 
 Hand point
 ~~~~~~~~~~
 
-Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XSETA=0.65,XSETB=0.65,XRSTA=0.81,XRSTB=0.81 --node z``
+Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XSETA=0.65,XSETB=0.65,XRSTA=0.7,XRSTB=0.7 --node z``
 
 =====  ============  =========  =========  =====  ====  ==============  ==============
 Arc    Corner        Rise (ps)  Fall (ps)  Ratio  Band  z in rise (ps)  z in fall (ps)
 =====  ============  =========  =========  =====  ====  ==============  ==============
-A->X   tt_025C_1v80  134.3      176.2      0.762  out   54.8            105.2
-B->X   tt_025C_1v80  141.5      177.1      0.799  out   61.9            106.3
-A->X   ss_100C_1v60  185.7      237.8      0.781  in    79.9            128.5
-B->X   ss_100C_1v60  194.9      238.3      0.818  in    89.6            128.9
+A->X   tt_025C_1v80  156.9      224.5      0.699  out   52.5            145.9
+B->X   tt_025C_1v80  162.5      225.8      0.720  out   57.9            147.1
+A->X   ss_100C_1v60  224.6      320.2      0.701  in    76.6            195.2
+B->X   ss_100C_1v60  231.9      323.1      0.718  in    84.2            197.8
 =====  ============  =========  =========  =====  ====  ==============  ==============
 
 The hand point misses the tt band. Both edges come later than the model says,
-the rising output by some 55 ps and the falling output by some 95 ps. The last
-two columns give the delay from the input at 50 percent to z at 50 percent
+the rising output by 58 to 65 ps and the falling output by 125 to 130 ps. The
+last two columns give the delay from the input at 50 percent to z at 50 percent
 within the rise arc and the fall arc.
 
-The z node carries less than 3 fF, so the first stage settles within the
+The z node carries about 2.5 fF, so the first stage settles within the
 0.204 ns input ramp and its delay is set by how far the input must swing
-before the stack conducts, not by its RC product. The pfets reach that point
-later in the ramp than the nfets (t0 is 53 ps for the pfet against 35 ps for
-the nfet at tt), so z rises about 105 ps after the input while the model allows
-35 to 38 ps. The Elmore model therefore places every tt ratio 0.2 to 0.3 too
-high, and its sizing errs towards pfets that are too narrow. The trends agree,
-and narrower set nfets or wider reset pfets raise the ratio in both.
+before the stack conducts, not by its RC product. The hvt pfets reach that
+point later in the ramp than the nfets (t0 is 63 ps for the hvt pfet against
+35 ps for the nfet at tt), so z rises about 146 ps after the input while the
+model allows 53 to 57 ps. The Elmore model therefore places every tt ratio
+0.29 to 0.40 too high, and its sizing errs towards reset pfets that are too
+narrow. The trends agree, and narrower set nfets or wider reset pfets raise
+the ratio in both.
 
-Coarse grid
-~~~~~~~~~~~
+Grid
+~~~~
 
-Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XSETA=0.42,0.46,0.50,0.55,0.60,0.65 --grid XSETB=0.42,0.46,0.50,0.55,0.60,0.65 --grid XRSTA=0.6,0.7,0.8,0.9,1.0 --grid XRSTB=0.6,0.7,0.8,0.9,1.0``
+Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XSETA=0.42,0.46,0.50,0.55 --grid XSETB=0.42,0.46,0.50,0.55 --grid XRSTA=0.8,0.9,1.0 --grid XRSTB=0.8,0.9,1.0``
 
-The grid has 900 points, none of them folded, and 481 of them meet both bands.
-The rows below are the points with equal widths in each stack and reset pfets
-of 0.6, 0.8 or 1.0 um.
+The grid has 144 points, none of them folded, and 139 of them meet both bands.
+The other five have XSETA at 0.55 um and XRSTA at 0.80 um, and their A ratio
+at tt falls below 0.8. The rows below are the points with equal widths in each
+stack.
 
 =====  =====  =====  =====  =====  =====  =====  =====  =======
 XSETA  XSETB  XRSTA  XRSTB  tt A   tt B   ss A   ss B   In band
 =====  =====  =====  =====  =====  =====  =====  =====  =======
-0.42   0.42   0.60   0.60   0.763  0.807  0.814  0.851  no
-0.42   0.42   0.80   0.80   0.874  0.948  0.951  1.022  yes
-0.42   0.42   1.00   1.00   0.950  1.056  1.047  1.153  yes
-0.46   0.46   0.60   0.60   0.741  0.778  0.773  0.805  no
-0.46   0.46   0.80   0.80   0.848  0.915  0.903  0.967  yes
-0.46   0.46   1.00   1.00   0.922  1.019  0.993  1.090  yes
-0.50   0.50   0.60   0.60   0.724  0.755  0.742  0.770  no
-0.50   0.50   0.80   0.80   0.829  0.888  0.866  0.924  yes
-0.50   0.50   1.00   1.00   0.901  0.989  0.953  1.041  yes
-0.55   0.55   0.60   0.60   0.707  0.732  0.712  0.734  no
-0.55   0.55   0.80   0.80   0.810  0.861  0.831  0.881  yes
-0.55   0.55   1.00   1.00   0.881  0.958  0.915  0.992  yes
-0.60   0.60   0.60   0.60   0.682  0.701  0.688  0.704  no
-0.60   0.60   0.80   0.80   0.781  0.824  0.803  0.845  no
-0.60   0.60   1.00   1.00   0.850  0.918  0.884  0.952  yes
-0.65   0.65   0.60   0.60   0.662  0.674  0.665  0.676  no
-0.65   0.65   0.80   0.80   0.758  0.794  0.777  0.812  no
-0.65   0.65   1.00   1.00   0.825  0.884  0.855  0.915  yes
+0.42   0.42   0.80   0.80   0.842  0.910  0.900  0.960  yes
+0.42   0.42   0.90   0.90   0.885  0.965  0.954  1.027  yes
+0.42   0.42   1.00   1.00   0.922  1.014  1.001  1.088  yes
+0.46   0.46   0.80   0.80   0.821  0.881  0.860  0.913  yes
+0.46   0.46   0.90   0.90   0.862  0.934  0.912  0.977  yes
+0.46   0.46   1.00   1.00   0.898  0.982  0.956  1.034  yes
+0.50   0.50   0.80   0.80   0.804  0.857  0.830  0.876  yes
+0.50   0.50   0.90   0.90   0.844  0.909  0.880  0.938  yes
+0.50   0.50   1.00   1.00   0.879  0.956  0.922  0.993  yes
+0.55   0.55   0.80   0.80   0.788  0.833  0.801  0.840  no
+0.55   0.55   0.90   0.90   0.827  0.884  0.849  0.899  yes
+0.55   0.55   1.00   1.00   0.862  0.929  0.890  0.951  yes
 =====  =====  =====  =====  =====  =====  =====  =====  =======
 
-The A arc is the limit. Its tt ratio never exceeds 0.950 on the grid, and it
-reaches that value only with XSETA at the 0.42 um minimum and XRSTA at the
-1.00 um unfolded maximum. The B arc runs above the A arc at equal widths, by
-up to 0.1, so the best unfolded balance sets B near 1.05 against A near 0.95.
-The ss ratios lie up to 0.1 above the tt ratios, and every point inside the tt
-band is inside the ss band as well (the highest ss ratio among them is 1.153).
+The A arc is the limit. Its tt ratio never exceeds 0.922 on the grid, and it
+reaches that value only with the set nfets at the 0.42 um minimum and the
+reset pfets at the 1.00 um unfolded maximum. The B arc runs 0.03 to 0.11 above
+the A arc at tt, and the ss ratios lie 0.01 to 0.08 above the tt ratios. The
+highest ss ratio on the grid is 1.088.
 
-Fine grid
-~~~~~~~~~
-
-Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XSETA=0.42,XRSTA=1.0 --grid XSETB=0.42:0.48:0.01 --grid XRSTB=0.86:1.0:0.02``
-
-The fine grid holds the A devices at their limits and steps the B devices on
-the 0.01 um and 0.02 um grids (56 points, all in band). The tool keeps the
-points that meet both bands, prefers unfolded points, then takes the smallest
-largest deviation of a tt ratio from 1.0 (as the magnitude of its logarithm,
-to four places), then the smallest total width. Some of the rows follow.
-
-=====  =====  =====  =====  =====  =====  =====  =====
-XSETA  XRSTA  XSETB  XRSTB  tt A   tt B   ss A   ss B
-=====  =====  =====  =====  =====  =====  =====  =====
-0.42   1.00   0.42   0.86   0.938  1.016  1.028  1.105
-0.42   1.00   0.42   0.92   0.944  1.034  1.037  1.127
-0.42   1.00   0.42   0.98   0.948  1.050  1.044  1.147
-0.42   1.00   0.42   1.00   0.950  1.056  1.047  1.153
-0.42   1.00   0.45   0.86   0.934  1.000  1.014  1.078
-0.42   1.00   0.45   0.98   0.944  1.033  1.030  1.119
-0.42   1.00   0.48   0.86   0.930  0.986  1.004  1.056
-0.42   1.00   0.48   1.00   0.942  1.024  1.022  1.101
-=====  =====  =====  =====  =====  =====  =====  =====
-
-The chosen point is XSETA = XSETB = 0.42 um, XRSTA = 1.00 um and
-XRSTB = 0.98 um, and these widths are in the netlist. The neighbouring points
-differ from it by less than 0.01 in ratio.
+The tool keeps the points that meet both bands, prefers unfolded points, then
+takes the smallest largest deviation of a tt ratio from 1.0 (as the magnitude
+of its logarithm, to four places), then the smallest total width. It chooses
+XSETA = XSETB = 0.42 um and XRSTA = XRSTB = 1.00 um, and these widths are in
+the netlist. A higher A ratio would need a folded XRSTA.
 
 Chosen point
 ~~~~~~~~~~~~
@@ -292,48 +283,49 @@ Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 -
 =====  ============  =========  =========  =====  ====  ==============  ==============
 Arc    Corner        Rise (ps)  Fall (ps)  Ratio  Band  z in rise (ps)  z in fall (ps)
 =====  ============  =========  =========  =====  ====  ==============  ==============
-A->X   tt_025C_1v80  153.5      161.9      0.948  in    69.5            94.6
-B->X   tt_025C_1v80  166.8      158.7      1.050  in    83.0            91.8
-A->X   ss_100C_1v60  225.6      216.1      1.044  in    108.8           114.2
-B->X   ss_100C_1v60  241.5      210.7      1.146  in    124.2           108.9
+A->X   tt_025C_1v80  176.8      191.9      0.922  in    67.0            121.9
+B->X   tt_025C_1v80  189.3      186.7      1.014  in    79.7            116.8
+A->X   ss_100C_1v60  266.3      266.7      0.998  in    104.6           157.3
+B->X   ss_100C_1v60  281.0      259.0      1.085  in    118.7           149.5
 =====  ============  =========  =========  =====  ====  ==============  ==============
 
-The Elmore model gives 1.244 (A) and 1.258 (B) at tt and 1.263 and 1.283 at ss
+The Elmore model gives 1.322 (A) and 1.358 (B) at tt and 1.364 and 1.412 at ss
 for the same widths, for the reason given under the hand point.
 
 Narrow set nfets cost speed. With the set nfets at 0.65 um and the reset pfets
-at 1.0 um the tt ratios are 0.825 (A) and 0.884 (B), and the mean of rise and
-fall delay at tt is 149 ps for A and 153 ps for B, against 158 ps and 163 ps at
-the chosen point.
+at 1.00 um the tt ratios are 0.813 (A) and 0.864 (B), and the mean of rise and
+fall delay at tt is 176 ps for A and 179 ps for B, against 184 ps and 188 ps
+at the chosen point.
 
 Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XSETA=0.65,XSETB=0.65,XRSTA=1.0,XRSTB=1.0``
 
-The schematic has no drain areas, so the layout will add junction capacitance
-on z, sn, rp and X. The sign-off figures come from the extracted netlist and
-will differ somewhat from these.
+Extracted netlist
+-----------------
 
-Folding
--------
+The chosen point is also simulated on the netlist that sign-off extracts from
+the layout. That netlist has no ``*.PININFO`` line, so the output is named
+with ``--output X`` and A and B are taken as the inputs. The schematic column
+repeats the ratio of the chosen-point table.
 
-The balance rule is met without folding. Folding XRSTA would let the A arc
-reach 1.0, since it is the only way left to speed the A fall.
+Commands: ``signoff extract signoff/ncl.toml th22_1``, then
+``python -m cellgen.sweep build/extracted/th22_1.spice --output X --corner tt_025C_1v80 --corner ss_100C_1v60 --node z``
 
-Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XSETA=0.42 --grid XSETB=0.50,0.55,0.60,0.65 --grid XRSTA=1.1,1.2,1.3 --grid XRSTB=0.9,1.0``
+=====  ============  =========  ==========  ==========  =========  ====
+Arc    Corner        Schematic  Extracted   Extracted   Extracted  Band
+                     ratio      rise (ps)   fall (ps)   ratio
+=====  ============  =========  ==========  ==========  =========  ====
+A->X   tt_025C_1v80  0.922      227.7       255.6       0.891      in
+B->X   tt_025C_1v80  1.014      240.7       251.3       0.958      in
+A->X   ss_100C_1v60  0.998      353.8       365.7       0.968      in
+B->X   ss_100C_1v60  1.085      369.8       360.4       1.026      in
+=====  ============  =========  ==========  ==========  =========  ====
 
-=====  =====  =====  =====  =====  =====  =====  =====
-XSETA  XSETB  XRSTA  XRSTB  tt A   tt B   ss A   ss B
-=====  =====  =====  =====  =====  =====  =====  =====
-0.42   0.50   1.20   1.00   0.992  1.058  1.071  1.136
-0.42   0.60   1.20   0.90   0.975  0.988  1.037  1.050
-0.42   0.60   1.30   0.90   0.996  1.003  1.059  1.067
-0.42   0.65   1.30   1.00   1.003  1.013  1.066  1.081
-=====  =====  =====  =====  =====  =====  =====  =====
-
-The best of these folds XRSTA into two fingers of 0.65 um, widens XSETB to
-0.60 um and narrows XRSTB to 0.90 um. It brings both tt ratios within 0.005 of
-1.0 and the slowest tt delay down from 166.8 ps to 156.2 ps. The price is the
-area of a second pfet finger, which is not worth a gain of five percent in
-balance on a cell that already meets its target.
+The extracted netlist reads 0.03 to 0.06 lower than the schematic, because it
+carries the junction capacitance of every source and drain and the wiring
+capacitance between nets, which the schematic lacks. The rise delays grow by
+27 to 33 percent and the fall delays by 33 to 39 percent, since the added
+charge on z slows its rise through the hvt reset stack most. At tt, z rises 39 ps later in the fall arc of A but
+falls only 20 ps later in its rise arc.
 
 Sweep tool
 ----------
@@ -342,25 +334,27 @@ Sweep tool
 ``build/sweep/`` and runs ngspice there in batch mode with one thread. The
 model header is the body of the corner's ``.lib`` section of the kit's combined
 model library under ``$PDK_ROOT``, with each include made absolute. It is read
-at run time and loads in a quarter of a second, where the same section read
-through ``.lib`` takes several seconds. A ``.spiceinit`` in the run folder
-selects the hsa compatibility mode the combined models need.
+at run time, because the same section read through ``.lib`` takes several
+seconds to load. A ``.spiceinit`` in the run folder selects the hsa
+compatibility mode the combined models need.
+
+The pins come from the ``*.PININFO`` line of the netlist. A netlist without
+one, such as an extracted netlist, needs ``--output``, and every other port
+except VGND, VNB, VPB and VPWR is then an input. The switch figures measure
+sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt unless
+``--nfet-model`` or ``--pfet-model`` names another model.
 
 The control block loops over the width points with ``alterparam`` and
 ``reset`` and over the four arcs with ``alter`` on the input sources, so one
 ngspice process serves a corner and both corners run side by side. Each arc is
-one transient with a maximum step of 5 ps. At the drawn widths at tt a step of
-0.5 ps moves no delay or slew by more than 0.1 ps. X must stay on the same
-side of 50 percent while the side input moves. A failed measure, a transient
-that stops early, a side input that switches X or an ngspice error stops the
-sweep with the cell, corner, width point and arc named.
-
-A single point takes about 0.5 s per corner process, most of it model
-loading, and each further point adds about 0.22 s. The 900-point coarse grid
-took 195 s per corner.
+one transient with a maximum step of 5 ps. X must stay on the same side of
+50 percent while the side input moves. A failed measure, a transient that
+stops early, a side input that switches X or an ngspice error stops the sweep
+with the cell, corner, width point and arc named. The chosen point takes under
+a second at both corners, and the 144-point grid took 37 s.
 
 A swept width is passed to the device as a parameter, while the netlist gives
 it as a literal. For a pfet of exactly 1.00 um, which lies on a model bin edge,
-the two can fall into neighbouring bins. The delays at ss then differ by up to
-0.3 ps, which is why the fine grid and the chosen-point table differ in the
-third place of the ss ratio for B.
+the two can fall into neighbouring bins. The tt figures agree, but at ss the
+grid row of the chosen widths reads 0.003 above the chosen-point table
+(1.001 against 0.998 for A and 1.088 against 1.085 for B).

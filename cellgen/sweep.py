@@ -399,7 +399,14 @@ def run_ngspice(deck):
         raise SweepError("ngspice is not on PATH") from None
     output = done.stdout + done.stderr
     (deck.parent / "ngspice.log").write_text(output)
-    return output
+    return output, done.returncode
+
+
+def check_status(status, output, where):
+    # a run that printed every result can still have failed on its way out
+    if status != 0:
+        errors = "; ".join(ngspice_errors(output)) or "no error line"
+        raise SweepError(f"{where}: ngspice exited with status {status} ({errors})")
 
 
 def ngspice_errors(output):
@@ -500,7 +507,10 @@ def simulate(cell, corner, points, arcs=None, condition=None, run_root=RUN_ROOT,
             check_width(cell, name, width)
     run_dir = new_run_dir(f"{cell.name}-{corner.name}", run_root)
     deck = write_deck(cell, corner, arcs, points, condition, run_dir, pdk, node)
-    return parse_results(run_ngspice(deck), cell, corner, arcs, points, condition, node)
+    output, status = run_ngspice(deck)
+    results = parse_results(output, cell, corner, arcs, points, condition, node)
+    check_status(status, output, f"{cell.name} at {corner.name}")
+    return results
 
 
 def sweep(cell, corners, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None):
@@ -601,7 +611,7 @@ def switch_figures(corner, condition, run_root=RUN_ROOT, pdk=None, width=1.0,
     path = run_dir / "deck.sp"
     path.write_text("\n".join(deck))
     (run_dir / ".spiceinit").write_text(spiceinit())
-    output = run_ngspice(path)
+    output, status = run_ngspice(path)
 
     where = f"switch figures of {nfet_model} and {pfet_model} at {corner.name}"
     marks = read_marks(output)
@@ -610,6 +620,7 @@ def switch_figures(corner, condition, run_root=RUN_ROOT, pdk=None, width=1.0,
         raise SweepError(f"{where}: ngspice stopped ({errors})")
     value = {key: _number(marks[0], key, where) for key in
              ("dn1", "dn2", "dp1", "dp2", "qgn", "qgp", "qdn", "qdp")}
+    check_status(status, output, where)
 
     # the delay difference between two loads cancels the edge and self-loading
     figures = {}

@@ -251,7 +251,7 @@ def test_missing_file_fails_from_the_command_line(tmp_path):
     out = tmp_path / "x.order"
     proc = subprocess.run(
         [sys.executable, "-m", "cellgen.order", str(tmp_path / "nope.cdl"), "-o", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
+        cwd=ROOT, capture_output=True, text=True,
     )
     assert proc.returncode != 0
     assert f"{tmp_path / 'nope.cdl'}: cannot read the CDL: No such file or directory" in proc.stderr

@@ -371,3 +371,9 @@ def test_switch_figures_measure_the_hvt_pfet_by_default(tmp_path, corners, condi
 def test_switch_figures_of_an_unknown_model_fail(tmp_path, corners, condition):
     with pytest.raises(SweepError, match="switch figures of .*no_such_pfet at tt_025C_1v80: ngspice stopped"):
         sweep.switch_figures(corners[TT], condition, tmp_path, pfet_model="no_such_pfet")
+
+
+def test_nonzero_exit_fails_even_with_every_result():
+    with pytest.raises(SweepError, match=r"th22_1 at tt_025C_1v80: ngspice exited with status 1 \(Error: late\)"):
+        sweep.check_status(1, "@sweep point=0 arc=0 delay=1e-10\nError: late\n", "th22_1 at tt_025C_1v80")
+    sweep.check_status(0, "@sweep point=0 arc=0 delay=1e-10\n", "th22_1 at tt_025C_1v80")

@@ -18,12 +18,15 @@ cells: $(LEFS)
 orders: $(ORDERS)
 
 # one Magic process a cell, each in its own run folder
+# Magic exits 0 after a Tcl error, so the old views go first and only a script
+# that reaches stdcell::finish leaves new ones
 build/lef/%.lef: cells/*/%.tcl cells/*/%.order cellgen/magic/stdcell.tcl
+	@rm -f build/gds/$*.gds build/lef/$*.lef build/mag/$*.mag
 	@mkdir -p build/run/$*
 	cd build/run/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	@test -s build/gds/$*.gds || { echo "$*: Magic wrote no GDS"; exit 1; }
-	@test -s $@ || { echo "$*: Magic wrote no LEF"; exit 1; }
+	@test -s build/gds/$*.gds || { tail -20 build/run/$*/magic.log; echo "$*: Magic wrote no GDS"; exit 1; }
+	@test -s $@ || { tail -20 build/run/$*/magic.log; echo "$*: Magic wrote no LEF"; exit 1; }
 
 build/order/%.order: cells/*/%.cdl cellgen/order.py
 	@mkdir -p build/order

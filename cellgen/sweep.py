@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from cellgen.order import FINGER_MAX, MIN_WIDTH
+
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ncl.limits.toml"
 SITE = ROOT / "spec" / "unithd.toml"
@@ -20,9 +22,9 @@ MODEL_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
-WIDTH_MIN = 0.42
+WIDTH_MIN = float(MIN_WIDTH)
 WIDTH_GRID = 0.01
-UNFOLDED_MAX = {"nfet": 0.65, "pfet": 1.00}
+UNFOLDED_MAX = {"nfet": float(FINGER_MAX["n"]), "pfet": float(FINGER_MAX["p"])}
 NFET_MODEL = "sky130_fd_pr__nfet_01v8"
 PFET_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 BAND_SPEC = {"tt_025C_1v80": "balance_target", "ss_100C_1v60": "balance"}

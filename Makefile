@@ -1,17 +1,30 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds sky130A)
 endif
-PYTHON ?= .venv/bin/python
+SYSTEM_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+# pip leaves nothing in the venv that is newer than pyproject.toml, so the
+# rule touches its own mark once the install has finished
+INSTALLED := $(VENV)/installed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CDLS := $(wildcard cells/*/*.cdl)
 CELLS := $(notdir $(basename $(CDLS)))
 LEFS := $(foreach c,$(CDLS),build/lef/$(notdir $(c:.cdl=.lef)))
 ORDERS := $(foreach c,$(CDLS),build/order/$(notdir $(c:.cdl=.order)))
 
-.PHONY: all cells orders signoff pytest test lint clean
+.PHONY: all venv cells orders signoff pytest test lint clean
 .DELETE_ON_ERROR:
 
 all: cells
+
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-input -e .
+	touch $@
 
 cells: $(LEFS)
 
@@ -28,14 +41,14 @@ build/lef/%.lef: cells/*/%.tcl cells/*/%.order cellgen/magic/stdcell.tcl
 	@test -s build/gds/$*.gds || { tail -20 build/run/$*/magic.log; echo "$*: Magic wrote no GDS"; exit 1; }
 	@test -s $@ || { tail -20 build/run/$*/magic.log; echo "$*: Magic wrote no LEF"; exit 1; }
 
-build/order/%.order: cells/*/%.cdl cellgen/order.py
+build/order/%.order: cells/*/%.cdl cellgen/order.py $(INSTALLED)
 	@mkdir -p build/order
 	$(PYTHON) -m cellgen.order $< -o $@
 
 signoff: cells orders
 	signoff run signoff/ncl.toml
 
-pytest:
+pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # each stage prints its time
@@ -45,6 +58,7 @@ define timed
 endef
 
 test:
+	$(call timed,venv)
 	$(call timed,cells)
 	$(call timed,orders)
 	$(call timed,signoff)

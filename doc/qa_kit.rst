@@ -39,7 +39,8 @@ Checks
        of the wrong size or not centred on an li1 track crossing
    * - wells
      - GDS
-     - a side edge whose nwell, psdm or nsdm profile differs from the template
+     - a side edge whose nwell, psdm, nsdm or hvtp profile differs from the
+       template
    * - access
      - GDS
      - a placement at which the cell's signal pins cannot all be reached at
@@ -87,6 +88,9 @@ at the origin.
    * - nsdm on each side edge
      - 93/44
      - y = -0.190 to 1.015
+   * - hvtp on each side edge
+     - 78/44
+     - y = 1.250 to 2.720
    * - balance ratio
      -
      - 1.5 at most
@@ -112,9 +116,10 @@ Wells
 -----
 
 Cells must abut the kit's cells in either order and in either orientation, so
-both side edges carry the profile of the kit's logic cells. Wells reads nwell,
-psdm and nsdm from GDS and judges each side edge in a strip one grid step wide,
-just inside the boundary. Across the whole strip each layer must cover exactly
+both side edges carry the profile of the kit's logic cells. Wells reads every
+layer that the edges table of ``spec/unithd.toml`` lists (nwell, psdm, nsdm
+and hvtp) from GDS and judges each side edge in a strip one grid step wide,
+just inside the boundary. No layer or span is written in the code. Across the whole strip each layer must cover exactly
 its span in y, as one piece. A gap, an extra piece or an end at another height
 is a finding, placed at the edge and at the first height where the profile
 differs.

@@ -1,24 +1,22 @@
 import argparse
 import itertools
 import math
-import os
 import re
-import subprocess
 import sys
-import tempfile
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from cellgen.function import FunctionError, arcs as function_arcs, cell_function, make_function
 from cellgen.order import FINGER_MAX, MIN_WIDTH
+from cellgen.spice import (LIMITS, SpiceError, check_status, load_corners, model_header,
+                           new_run_dir, ngspice_errors, read_marks, read_number, read_toml, run_ngspice,
+                           write_deck as write_spice_deck)
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "ncl.limits.toml"
 SITE = ROOT / "spec" / "unithd.toml"
 RUN_ROOT = ROOT / "build" / "sweep"
-MODEL_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
@@ -38,17 +36,7 @@ PRINT_STEP = 1e-12
 
 MARK = "@sweep"
 
-
-class SweepError(RuntimeError):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
+SweepError = SpiceError
 
 
 @dataclass(frozen=True)
@@ -80,27 +68,24 @@ class Cell:
 
 
 @dataclass(frozen=True)
-class Arc:
-    pin: str
-    output: str
-    edge: str
-    start: tuple
-    side: tuple = ()
-
-    @property
-    def name(self):
-        return f"{self.pin}->{self.output} {self.edge}"
-
-    def level(self, pin):
-        return dict(self.start)[pin]
-
-
-@dataclass(frozen=True)
 class Candidate:
     label: object
     folded: bool
     width: float
     ratios: dict
+
+
+@dataclass(frozen=True)
+class Ratio:
+    label: str
+    rise_arc: str
+    fall_arc: str
+    rise: float
+    fall: float
+
+    @property
+    def ratio(self):
+        return self.rise / self.fall
 
 
 @dataclass(frozen=True)
@@ -112,26 +97,8 @@ class Measurement:
 
 # signoff and site figures
 
-def _read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"limits file not found: {path}")
-    with path.open("rb") as handle:
-        return tomllib.load(handle)
-
-
-def load_corners(path=LIMITS):
-    corners = {}
-    for entry in _read_toml(path).get("corner", []):
-        corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        corners[corner.name] = corner
-    if not corners:
-        raise SweepError(f"no [[corner]] tables in {path}")
-    return corners
-
-
 def ratio_bands(path=LIMITS):
-    limits = {spec["name"]: float(spec["max"]) for spec in _read_toml(path).get("spec", [])}
+    limits = {spec["name"]: float(spec["max"]) for spec in read_toml(path).get("spec", [])}
     bands = {}
     for corner, spec in BAND_SPEC.items():
         if spec not in limits:
@@ -141,56 +108,10 @@ def ratio_bands(path=LIMITS):
 
 
 def balance_condition(path=SITE):
-    balance = _read_toml(path).get("balance")
+    balance = read_toml(path).get("balance")
     if not balance:
         raise SweepError(f"no [balance] table in {path}")
     return Condition(balance["input_transition_ns"] * 1e-9, balance["load_pf"] * 1e-12)
-
-
-# model header
-
-def pdk_root():
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise SweepError("PDK_ROOT is not set")
-    return Path(value)
-
-
-def model_header(corner, pdk=None):
-    library = Path(pdk or pdk_root()) / MODEL_LIBRARY
-    if not library.is_file():
-        raise SweepError(f"model library not found: {library}")
-
-    body = None
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if body is None:
-            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == corner.process:
-                body = []
-        elif words[:1] and words[0].lower() == ".endl":
-            break
-        else:
-            body.append(line)
-    if not body:
-        raise SweepError(f"no .lib {corner.process} section in {library}")
-
-    header = []
-    for line in body:
-        words = line.split()
-        if words[:1] and words[0].lower() == ".include":
-            included = library.parent / words[1].strip("\"'")
-            if not included.is_file():
-                raise SweepError(f".lib {corner.process} includes a missing file: {included}")
-            header.append(f'.include "{included}"')
-        elif words:
-            header.append(line)
-    header.append(f".temp {corner.temp:g}")
-    return header
-
-
-def spiceinit():
-    # the combined models need hsa compatibility before the deck is parsed
-    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 # cell netlist
@@ -298,14 +219,15 @@ def is_folded(kind, width):
 
 # arcs
 
-def threshold_arcs(inputs, output):
-    arcs = []
-    for pin in inputs:
-        others = tuple(other for other in inputs if other != pin)
-        for edge, level in (("rise", 0), ("fall", 1)):
-            start = tuple((other, level) for other in inputs)
-            arcs.append(Arc(pin, output, edge, start, others))
-    return arcs
+def cell_arcs(cell, function=None):
+    try:
+        function = function or cell_function(cell.name, cell.inputs, cell.output)
+        if sorted(function.inputs) != sorted(cell.inputs) or function.output != cell.output:
+            raise SweepError(f"{cell.name}: the function's pins {' '.join(function.inputs)} -> {function.output}"
+                             f" are not the netlist's {' '.join(cell.inputs)} -> {cell.output}")
+        return function_arcs(function)
+    except FunctionError as error:
+        raise SweepError(str(error)) from None
 
 
 def _pwl(arc, pin, vdd, tstop, ramp):
@@ -377,72 +299,7 @@ def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=No
                         " delay=$&delay slew=$&slew hold=$&hold end=$&tend" + (" node=$&node" if node else ""))
             deck.append("destroy all")
     deck += [".endc", ".end", ""]
-
-    path = Path(run_dir) / "deck.sp"
-    path.write_text("\n".join(deck))
-    (Path(run_dir) / ".spiceinit").write_text(spiceinit())
-    return path
-
-
-# ngspice
-
-def new_run_dir(label, run_root=RUN_ROOT):
-    Path(run_root).mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix=f"{label}-", dir=run_root))
-
-
-def run_ngspice(deck):
-    deck = Path(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SweepError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (deck.parent / "ngspice.log").write_text(output)
-    return output, done.returncode
-
-
-def check_status(status, output, where):
-    # a run that printed every result can still have failed on its way out
-    if status != 0:
-        errors = "; ".join(ngspice_errors(output)) or "no error line"
-        raise SweepError(f"{where}: ngspice exited with status {status} ({errors})")
-
-
-def ngspice_errors(output):
-    pattern = re.compile(r"error|failed|aborted|too small|interrupted", re.IGNORECASE)
-    return [line.strip() for line in output.splitlines() if pattern.search(line)][:8]
-
-
-def read_marks(output):
-    marks = []
-    for line in output.splitlines():
-        words = line.split()
-        if not words or words[0] != MARK:
-            continue
-        fields = {}
-        for word in words[1:]:
-            key, equals, value = word.partition("=")
-            if not equals:
-                raise SweepError(f"garbled ngspice result line: {line.strip()!r}")
-            fields[key] = value
-        marks.append(fields)
-    return marks
-
-
-def _number(fields, key, where):
-    text = fields.get(key, "")
-    if not text:
-        raise SweepError(f"{where}: measure {key!r} failed")
-    try:
-        value = float(text)
-    except ValueError:
-        raise SweepError(f"{where}: unreadable {key!r} value {text!r} in ngspice output") from None
-    if not math.isfinite(value):
-        raise SweepError(f"{where}: {key!r} is {text}")
-    return value
+    return write_spice_deck(run_dir, deck)
 
 
 def point_label(point):
@@ -458,7 +315,7 @@ def check_hold(arc, extreme, vdd, where):
 
 def parse_results(output, cell, corner, arcs, points, condition, node=None):
     try:
-        marks = read_marks(output)
+        marks = read_marks(output, MARK)
     except SweepError as error:
         raise SweepError(f"{cell.name} at {corner.name}: {error}") from None
     found = {}
@@ -478,13 +335,13 @@ def parse_results(output, cell, corner, arcs, points, condition, node=None):
                 errors = "; ".join(ngspice_errors(output)) or "no result line"
                 raise SweepError(f"{where}: ngspice stopped ({errors})")
             try:
-                end = _number(fields, "end", where)
+                end = read_number(fields, "end", where)
                 if end < tstop - PRINT_STEP:
                     raise SweepError(f"{where}: transient stopped at {end:g} s of {tstop:g} s")
-                check_hold(arc, _number(fields, "hold", where), corner.vdd, where)
-                delay = _number(fields, "delay", where)
-                slew = _number(fields, "slew", where)
-                reached = _number(fields, "node", where) if node else None
+                check_hold(arc, read_number(fields, "hold", where), corner.vdd, where)
+                delay = read_number(fields, "delay", where)
+                slew = read_number(fields, "slew", where)
+                reached = read_number(fields, "node", where) if node else None
             except SweepError as error:
                 errors = ngspice_errors(output)
                 raise SweepError(f"{error} ({'; '.join(errors)})" if errors else str(error)) from None
@@ -495,7 +352,7 @@ def parse_results(output, cell, corner, arcs, points, condition, node=None):
 
 
 def simulate(cell, corner, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None):
-    arcs = arcs or threshold_arcs(cell.inputs, cell.output)
+    arcs = arcs or cell_arcs(cell)
     condition = condition or balance_condition()
     points = points or [{}]
     for arc in arcs:
@@ -524,15 +381,29 @@ def sweep(cell, corners, points, arcs=None, condition=None, run_root=RUN_ROOT, p
 
 # balance
 
+def ratio_groups(arcs):
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc.pin, arc.output, arc.sense), []).append(arc)
+    found = []
+    for (pin, output, sense), members in groups.items():
+        label = f"{pin}->{output}" + (" negative" if sense == "negative_unate" else "")
+        rises = [arc for arc in members if arc.edge == "rise"]
+        falls = [arc for arc in members if arc.edge == "fall"]
+        if not rises or not falls:
+            raise SweepError(f"arc {label} is one-sided: it has no {'fall' if rises else 'rise'}")
+        found.append((label, rises, falls))
+    return found
+
+
+# each edge is taken in its slowest side state
 def arc_ratios(results, arcs, index=0):
     rows = []
-    pins = list(dict.fromkeys(arc.pin for arc in arcs))
-    for pin in pins:
-        rise = next(arc for arc in arcs if arc.pin == pin and arc.edge == "rise")
-        fall = next(arc for arc in arcs if arc.pin == pin and arc.edge == "fall")
-        rise_delay = results[index, rise.name].delay
-        fall_delay = results[index, fall.name].delay
-        rows.append((f"{pin}->{rise.output}", rise_delay, fall_delay, rise_delay / fall_delay))
+    for label, rises, falls in ratio_groups(arcs):
+        rise = max(rises, key=lambda arc: results[index, arc.name].delay)
+        fall = max(falls, key=lambda arc: results[index, arc.name].delay)
+        rows.append(Ratio(label, rise.name, fall.name,
+                          results[index, rise.name].delay, results[index, fall.name].delay))
     return rows
 
 
@@ -609,18 +480,15 @@ def switch_figures(corner, condition, run_root=RUN_ROOT, pdk=None, width=1.0,
         " qgn=$&qgn qgp=$&qgp qdn=$&qdn qdp=$&qdp",
         ".endc", ".end", "",
     ]
-    run_dir = new_run_dir(f"switch-{corner.name}", run_root)
-    path = run_dir / "deck.sp"
-    path.write_text("\n".join(deck))
-    (run_dir / ".spiceinit").write_text(spiceinit())
+    path = write_spice_deck(new_run_dir(f"switch-{corner.name}", run_root), deck)
     output, status = run_ngspice(path)
 
     where = f"switch figures of {nfet_model} and {pfet_model} at {corner.name}"
-    marks = read_marks(output)
+    marks = read_marks(output, MARK)
     if len(marks) != 1:
         errors = "; ".join(ngspice_errors(output)) or "no result line"
         raise SweepError(f"{where}: ngspice stopped ({errors})")
-    value = {key: _number(marks[0], key, where) for key in
+    value = {key: read_number(marks[0], key, where) for key in
              ("dn1", "dn2", "dp1", "dp2", "qgn", "qgp", "qdn", "qdp")}
     check_status(status, output, where)
 
@@ -699,6 +567,11 @@ def main(argv=None):
     parser.add_argument("--set", dest="fixed", action="append", default=[])
     parser.add_argument("--grid", action="append", default=[])
     parser.add_argument("--node")
+    logic = parser.add_mutually_exclusive_group()
+    logic.add_argument("--threshold", metavar="EXPRESSION",
+                       help="set function of a threshold gate not in cells/functions.toml")
+    logic.add_argument("--logic", metavar="EXPRESSION",
+                       help="function of a combinational cell not in cells/functions.toml")
     parser.add_argument("--switch-figures", action="store_true")
     parser.add_argument("--nfet-model", default=NFET_MODEL)
     parser.add_argument("--pfet-model", default=PFET_MODEL)
@@ -741,22 +614,28 @@ def main(argv=None):
                 raise SweepError(f"{cell.name} has no sized device {name}")
         points = [_complete(cell, point, sized) for point in grid_points(fixed, grids)]
 
-        arcs = threshold_arcs(cell.inputs, cell.output)
+        function = None
+        if arguments.threshold is not None:
+            function = make_function(cell.name, "threshold", arguments.threshold, cell.inputs, cell.output)
+        elif arguments.logic is not None:
+            function = make_function(cell.name, "logic", arguments.logic, cell.inputs, cell.output)
+        arcs = cell_arcs(cell, function)
+        labels = [label for label, _, _ in ratio_groups(arcs)]
         bands = ratio_bands()
         for corner in corners:
             if corner.name not in bands:
                 raise SweepError(f"no ratio band for corner {corner.name}")
         results = sweep(cell, corners, points, arcs, condition, node=arguments.node)
         elapsed = time.monotonic() - started
-    except SweepError as error:
+    except (SweepError, FunctionError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
 
     candidates = []
     summary = [tuple(sized) + ("folded",) + tuple(
-        f"{corner.name[:2]} {pin}" for corner in corners for pin in cell.inputs) + ("in band",)]
+        f"{corner.name[:2]} {label}" for corner in corners for label in labels) + ("in band",)]
     for index, point in enumerate(points):
-        ratios = {corner.name: [row[3] for row in arc_ratios(results[corner.name], arcs, index)]
+        ratios = {corner.name: [row.ratio for row in arc_ratios(results[corner.name], arcs, index)]
                   for corner in corners}
         folded = any(is_folded(cell.devices[name].kind, width) for name, width in point.items())
         candidate = Candidate(index, folded, sum(point.values()), ratios)
@@ -781,12 +660,13 @@ def main(argv=None):
     rows = [("arc", "corner", "rise ps", "fall ps", "ratio", "band")
             + ((f"{node} in rise ps", f"{node} in fall ps") if node else ())]
     for corner in corners:
-        for arc, rise, fall, ratio in arc_ratios(results[corner.name], arcs, chosen):
-            verdict = "in" if in_band(ratio, bands[corner.name]) else "OUT"
-            row = (arc, corner.name, f"{rise * 1e12:.1f}", f"{fall * 1e12:.1f}", f"{ratio:.3f}", verdict)
+        for ratio in arc_ratios(results[corner.name], arcs, chosen):
+            verdict = "in" if in_band(ratio.ratio, bands[corner.name]) else "OUT"
+            row = (ratio.label, corner.name, f"{ratio.rise * 1e12:.1f}", f"{ratio.fall * 1e12:.1f}",
+                   f"{ratio.ratio:.3f}", verdict)
             if node:
-                row += tuple(f"{results[corner.name][chosen, f'{arc} {edge}'].node * 1e12:.1f}"
-                             for edge in ("rise", "fall"))
+                row += tuple(f"{results[corner.name][chosen, name].node * 1e12:.1f}"
+                             for name in (ratio.rise_arc, ratio.fall_arc))
             rows.append(row)
     print_table(rows)
     print(f"{len(points)} point(s), {len(corners)} corner(s), elapsed {elapsed:.1f} s")

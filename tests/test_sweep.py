@@ -1,9 +1,13 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from cellgen import sweep
-from cellgen.sweep import Arc, SweepError
+from cellgen import spice, sweep
+from cellgen.function import Arc, make_function
+from cellgen.sweep import SweepError
+
+CASES = Path(__file__).resolve().parent / "cases" / "sweep"
 
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
@@ -74,7 +78,7 @@ FOLLOWER_ARCS = [Arc("A", "X", "rise", (("A", 0),)), Arc("A", "X", "fall", (("A"
 
 @pytest.fixture(scope="module")
 def corners():
-    return sweep.load_corners()
+    return spice.load_corners()
 
 
 @pytest.fixture(scope="module")
@@ -120,10 +124,11 @@ def test_skewed_inverters_give_ratio_on_the_right_side(tmp_path, corners, condit
     points = [{"XN": 1.3, "XP": 0.42}, {"XN": 0.42, "XP": 2.0}]
     results = sweep.simulate(cell, corners[TT], points, INVERTER_ARCS, condition, tmp_path)
 
-    (_, rise, fall, slow_rise), = sweep.arc_ratios(results, INVERTER_ARCS, 0)
-    assert rise > fall and slow_rise > 1.3
-    (_, rise, fall, fast_rise), = sweep.arc_ratios(results, INVERTER_ARCS, 1)
-    assert rise < fall and fast_rise < 1 / 1.3
+    slow, = sweep.arc_ratios(results, INVERTER_ARCS, 0)
+    assert slow.rise > slow.fall and slow.ratio > 1.3
+    fast, = sweep.arc_ratios(results, INVERTER_ARCS, 1)
+    assert fast.rise < fast.fall and fast.ratio < 1 / 1.3
+    slow_rise, fast_rise = slow.ratio, fast.ratio
 
     expected = max((slow_rise, fast_rise), key=sweep.imbalance)
     assert sweep.worst_ratio([slow_rise, fast_rise]) == expected
@@ -217,11 +222,7 @@ def test_grid_points_tie_names_and_keep_fixed_widths():
 
 
 def test_missing_limits_fail(tmp_path):
-    with pytest.raises(SweepError, match="limits file not found"):
-        sweep.load_corners(tmp_path / "absent.toml")
     (tmp_path / "empty.toml").write_text("kind = 'cells'\n")
-    with pytest.raises(SweepError, match=r"no \[\[corner\]\]"):
-        sweep.load_corners(tmp_path / "empty.toml")
     with pytest.raises(SweepError, match=r"no \[balance\]"):
         sweep.balance_condition(tmp_path / "empty.toml")
     with pytest.raises(SweepError, match="balance_target"):
@@ -267,8 +268,9 @@ def test_ngspice_error_names_the_arc(tmp_path, corners, condition):
 
 def test_output_moving_on_a_side_input_names_the_arc(tmp_path, corners, condition):
     cell = write_cell(tmp_path, BUFFER_CELL)
-    with pytest.raises(SweepError, match=r"arc B->X rise: X switched on the side inputs"):
-        sweep.simulate(cell, corners[TT], [{}], None, condition, tmp_path)
+    arcs = sweep.cell_arcs(cell, make_function("buf", "threshold", "A B", cell.inputs, cell.output))
+    with pytest.raises(SweepError, match=r"arc B->X rise \(A=1\): X switched on the side inputs"):
+        sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path)
 
 
 def test_internal_node_delay_lies_between_input_and_output(tmp_path, corners, condition):
@@ -289,26 +291,6 @@ def test_arc_without_a_level_for_every_input_fails(tmp_path, corners, condition)
     cell = write_cell(tmp_path, BUFFER_CELL)
     with pytest.raises(SweepError, match="no starting level for B"):
         sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path)
-
-
-def test_model_header_reads_the_corner_section(corners):
-    header = sweep.model_header(corners[SS])
-    includes = [line for line in header if line.startswith(".include")]
-    assert any("parameters_fet_ss.spice" in line for line in includes)
-    assert any("corners/ss/specialized_cells.spice" in line for line in includes)
-    assert all('"/' in line for line in includes)
-    assert header[-1] == ".temp 100"
-
-
-def test_model_header_fails_clearly(monkeypatch, tmp_path, corners):
-    odd = sweep.Corner("odd", "xx", 1.8, 25)
-    with pytest.raises(SweepError, match="no .lib xx section"):
-        sweep.model_header(odd, sweep.pdk_root())
-    with pytest.raises(SweepError, match="model library not found"):
-        sweep.model_header(corners[TT], tmp_path)
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(SweepError, match="PDK_ROOT is not set"):
-        sweep.model_header(corners[TT])
 
 
 def test_switch_figures_scale_with_width(tmp_path, corners, condition):
@@ -332,7 +314,7 @@ def test_extracted_netlist_runs_with_output_option(tmp_path, monkeypatch, capsys
     path.write_text(EXTRACTED_CHAIN)
     original = sweep.new_run_dir
     monkeypatch.setattr(sweep, "new_run_dir", lambda label, run_root=None: original(label, tmp_path))
-    assert sweep.main([str(path), "--output", "X", "--corner", TT]) == 0
+    assert sweep.main([str(path), "--output", "X", "--logic", "A", "--corner", TT]) == 0
     printed = capsys.readouterr().out
     assert "A->X" in printed and "1 point(s), 1 corner(s)" in printed
 
@@ -373,7 +355,73 @@ def test_switch_figures_of_an_unknown_model_fail(tmp_path, corners, condition):
         sweep.switch_figures(corners[TT], condition, tmp_path, pfet_model="no_such_pfet")
 
 
-def test_nonzero_exit_fails_even_with_every_result():
-    with pytest.raises(SweepError, match=r"th22_1 at tt_025C_1v80: ngspice exited with status 1 \(Error: late\)"):
-        sweep.check_status(1, "@sweep point=0 arc=0 delay=1e-10\nError: late\n", "th22_1 at tt_025C_1v80")
-    sweep.check_status(0, "@sweep point=0 arc=0 delay=1e-10\n", "th22_1 at tt_025C_1v80")
+def test_ab_cd_gate_runs_on_arcs_from_its_function(tmp_path, corners, condition):
+    cell = sweep.read_cell(CASES / "ab_cd_gate.cdl")
+    raised = Arc("A", "X", "rise", tuple((pin, 0) for pin in cell.inputs), ("B", "C", "D"))
+    with pytest.raises(SweepError, match=r"arc A->X rise \(B=1 C=1 D=1\): X switched on the side inputs"):
+        sweep.simulate(cell, corners[TT], [{}], [raised], condition, tmp_path)
+
+    arcs = sweep.cell_arcs(cell, make_function(cell.name, "threshold", "A B + C D", cell.inputs, cell.output))
+    results = sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path)
+    assert len(results) == 16
+    ratios = sweep.arc_ratios(results, arcs)
+    assert [ratio.label for ratio in ratios] == ["A->X", "B->X", "C->X", "D->X"]
+    for ratio in ratios:
+        rises = [results[0, arc.name].delay for arc in arcs
+                 if arc.pin == ratio.label[0] and arc.edge == "rise"]
+        assert len(rises) == 3 and ratio.rise == max(rises)
+
+
+def fake_results(delays):
+    return {(0, name): sweep.Measurement(delay, delay) for name, delay in delays.items()}
+
+
+TWO_SIDE_ARCS = [
+    Arc("A", "X", "rise", (("A", 0), ("B", 0), ("C", 0)), ("B",)),
+    Arc("A", "X", "rise", (("A", 0), ("B", 0), ("C", 0)), ("B", "C")),
+    Arc("A", "X", "fall", (("A", 1), ("B", 1), ("C", 0)), ("B",)),
+]
+
+
+@pytest.mark.parametrize("first, second", [(150e-12, 180e-12), (180e-12, 150e-12)])
+def test_arc_ratio_takes_the_slowest_side_state_in_both_orders(first, second):
+    rise_b, rise_bc, fall = (arc.name for arc in TWO_SIDE_ARCS)
+    results = fake_results({rise_b: first, rise_bc: second, fall: 120e-12})
+    ratio, = sweep.arc_ratios(results, TWO_SIDE_ARCS)
+    assert ratio.rise == 180e-12 and ratio.fall == 120e-12
+    assert ratio.rise_arc == (rise_bc if second > first else rise_b)
+    assert ratio.ratio == pytest.approx(1.5)
+    reversed_ratio, = sweep.arc_ratios(results, TWO_SIDE_ARCS[::-1])
+    assert reversed_ratio == ratio
+
+
+def test_one_sided_arc_fails():
+    with pytest.raises(SweepError, match="arc A->X is one-sided: it has no fall"):
+        sweep.ratio_groups(TWO_SIDE_ARCS[:2])
+    with pytest.raises(SweepError, match="arc A->X is one-sided: it has no rise"):
+        sweep.ratio_groups(TWO_SIDE_ARCS[2:])
+
+
+def test_negative_arcs_are_judged_apart():
+    arcs = sweep.cell_arcs(sweep.Cell("xor", None, [], ["A", "B"], "X", [], {}),
+                           make_function("xor", "logic", "A ^ B", ["A", "B"], "X"))
+    assert [label for label, _, _ in sweep.ratio_groups(arcs)] == ["A->X", "A->X negative", "B->X", "B->X negative"]
+
+
+def test_cell_without_a_function_fails(tmp_path, capsys):
+    cell = write_cell(tmp_path, BUFFER_CELL)
+    with pytest.raises(SweepError, match="buf has no entry in .*functions.toml"):
+        sweep.cell_arcs(cell)
+    path = tmp_path / "chain.spice"
+    path.write_text(EXTRACTED_CHAIN)
+    assert sweep.main([str(path), "--output", "X", "--corner", TT]) == 2
+    assert "chain has no entry" in capsys.readouterr().err
+    assert sweep.main([str(path), "--output", "X", "--threshold", "A B", "--corner", TT]) == 2
+    assert "B in 'A B' is not an input" in capsys.readouterr().err
+
+
+def test_empty_function_option_fails(tmp_path, capsys):
+    path = tmp_path / "chain.spice"
+    path.write_text(EXTRACTED_CHAIN)
+    assert sweep.main([str(path), "--output", "X", "--logic", "", "--corner", TT]) == 2
+    assert "empty expression" in capsys.readouterr().err

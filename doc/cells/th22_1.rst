@@ -102,6 +102,11 @@ with X high, lowers B (X must hold), then lowers A. The B arcs are the same
 with the inputs exchanged. The ratio of an input is its rise delay over its
 fall delay.
 
+The sweep derives these arcs from the cell's entry in ``cells/functions.toml``
+(threshold ``A B``). Every side state in which one input alone switches X
+gives an arc, so a wider set function such as AB + CD gives three rise arcs
+per input, and the ratio then takes the slowest rise over the slowest fall.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 20 25 25

@@ -20,6 +20,9 @@ later part. The parts are named as follows in the tables.
    * - th22_1 (current)
      - th22_1 through layout and ``signoff run`` in CI, with the cell template
        and the z3 transistor order
+   * - li1 wiring
+     - th22_1 redrawn with its wiring on li1, the net span objective of the
+       transistor order and the count of free met1 tracks over each cell
    * - thxor0_1 and th24comp_1
      - both cells through layout and ``signoff run``
    * - Liberty
@@ -324,9 +327,13 @@ kit's GDS.
        2.72 on both side edges. npc is no fixed profile (conb_1 runs from
        0.905 to 1.345, decap_3 from 0.975 to 1.475).
      - low
-     - The specification is locked and cannot change here. The case stands
-       on the pending list as plan:spec:hvtp-edge.
-     - signoff abutment guards the edges meanwhile.
+     - The locked specification now lists hvtp (78/44, y 1.25 to 2.72) among
+       its edge profiles, and the wells check reads every layer listed there.
+       The case stays on the pending list as plan:spec:hvtp-edge until the
+       wells check is built.
+     - * ``signoff lock`` holds the project's copy to the locked one, now.
+       * signoff abutment guards the edges until the wells check lands with
+         the grid and wells part.
 
 The round found these parts sound: pfet_01v8_hvt has bins from 0.42 um in
 libs.tech/combined at both corners, with the same edges as pfet_01v8. hvt
@@ -336,3 +343,79 @@ comparison with the kit is like for like. With the two bands th22_1 passed DRC,
 abutment, LVS and LEF. pfet off-current falls from 282 to 3.3 pA/um at tt. The
 rise plus fall energy of a four-high cell rose from 65.9 to 68.0 fJ, within
 1.6 times a22o_1's.
+
+Later cases from the review of th22_1
+-------------------------------------
+
+These cases were found by measuring th22_1 as it landed, by a schematic
+sizing study of thxor0_1, and by trying the project from a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - 426 of the 433 cells of sky130_fd_sc_hd carry hvtp from 1.25 to 2.72
+       on both side edges (the double-height cells run to 4.0), and a cell
+       without it fails hvtp.1 and hvtp.2 at mirrored-row corners. The
+       locked specification had no hvtp profile, so the wells check could
+       not judge it.
+     - medium
+     - The specification now holds hvtp under its edges. Every pfet is
+       pfet_01v8_hvt under the kit's band (Third round).
+     - * ``signoff lock``, now.
+       * The wells check with cases over every layer of the edges table
+         comes with the grid and wells part.
+   * - 2
+     - th22_1's wiring takes four met1 straps, so only 1 of the 6 inner met1
+       tracks runs free across it, where maj3_1 and a22o_1 keep 6 and
+       dfxtp_1 keeps 4. The router loses pin access rows and hops.
+     - medium
+     - Wiring on li1, with met1 only where li1 must cross itself. The order
+       model minimises the span of internal nets after breaks. Every cell
+       keeps at least 4 free tracks.
+     - The free-track measurement with its tests and the redrawn th22_1 come
+       with the li1 wiring part.
+   * - 3
+     - In 394 schematic sizings of thxor0_1 the output pfet, not the reset
+       width, set the imbalance. 1.0 um reset pfets with a 0.55 um output
+       pfet balanced every arc in about 11 sites, against the 19 to 24 sites
+       of case 2 of the third round.
+     - medium
+     - The output pfet, the set order and a tapered reset stack are sizing
+       variables, and the slowest arc is compared with the kit's.
+     - Sweeps of thxor0_1 on the schematic and the extracted netlist come
+       with thxor0_1 and th24comp_1.
+   * - 4
+     - On a fresh clone ``make lint`` stopped with
+       ``.venv/bin/python: No such file or directory`` at the transistor
+       order, and ``make test`` likewise, because only CI built the Python
+       environment.
+     - medium
+     - The Makefile builds ``.venv`` from ``pyproject.toml`` when it is
+       missing or older than ``pyproject.toml``, and every Python step
+       depends on it.
+     - * CI runs ``make test`` on a clean clone with an empty HOME, and its
+         first stage builds the environment.
+       * ``make lint`` on a clean clone with an empty HOME was run once for
+         this change and ended with the verdict line. It is not part of CI.
+   * - 5
+     - The sweep raised every other input before the arc's pin. For a gate
+       whose set function is AB + CD (thxor0_1), B, C and D high set X
+       through CD before A moves, so the hold check stopped every sweep of
+       thxor0_1, th24comp_1 and thand0_1.
+     - high
+     - Arcs are derived from the cell's function in ``cells/functions.toml``.
+       For each input and edge, every side state in which that input alone
+       switches X is an arc. Each starts from the nearest input state that
+       sets X, and the hold check still stops a run in which X moves before
+       the pin does. A rise or fall is the slowest of its side states.
+     - * ``tests/test_function.py`` derives the arcs of AB + CD and
+         (A + B)(C + D) and replays each on a plain model of the gate.
+       * ``tests/test_sweep.py`` runs every arc of an AB + CD schematic in
+         ngspice and shows that the old stimulus trips the hold check.

@@ -15,23 +15,41 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make lint` | builds every cell from source and runs the sign-off of our cells (the kit's own checks join it as they are built) |
 | `make test` | the tests: cells, transistor orders, `signoff run signoff/ncl.toml`, pytest |
 
-`.ci/run` creates the Python environment in `.venv` from `pyproject.toml`
-and calls `make test`.
+Both build the Python environment in `.venv` from `pyproject.toml` first,
+and build it again whenever `pyproject.toml` is newer. `.ci/run` installs
+Debian's python3-venv if the machine lacks it and calls `make test`.
+
+## Cells
+
+The cells are static NCL threshold gates in the topology of *Multi Objective
+Analysis of NCL Threshold Gates with Return To Zero Protocols* (section III).
+The nfets are sky130_fd_pr__nfet_01v8 and the pfets are
+sky130_fd_pr__pfet_01v8_hvt, not the pfet_01v8 named in the request, because
+every kit cell carries hvtp from y = 1.25 to 2.72 um and a cell without that
+band fails hvtp.1 and hvtp.2 where it meets kit cells of mirrored rows
+(Design Review, section Third round). The logic of each cell is written once,
+in `cells/functions.toml`.
 
 ## Tools
 
-The project needs the following on the machine, as the `chip` machines carry
-them: Magic, Netgen, ngspice, KLayout, Python 3.11 and the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`, which CI prints.
+Magic, Netgen, ngspice, KLayout, GNU Make, Python 3.11 with its venv module,
+and `signoff`, the sign-off command, are installed on the machine and found on
+`PATH`. The sky130A PDK is read from `$PDK_ROOT`, which holds the cells of
+sky130_fd_sc_hd, the Magic technology files and the combined ngspice models.
+The Python packages (klayout, gdstk, liberty-parser, ortools, z3-solver and
+pytest) come from PyPI at the exact versions in `pyproject.toml`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
+which CI prints.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | cells/CELL/ | CDL schematic, transistor order, Magic Tcl layout, LEF |
-| cellgen/ | z3 transistor order, the Magic cell template, the schematic sweep |
+| cells/functions.toml | the logic of every cell |
+| cellgen/ | z3 transistor order, the Magic cell template, cell functions and their arcs, ngspice decks and runs, the sizing sweep |
 | igneous_lint/ | the QA kit |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | spec/ | locked site and QA limits |

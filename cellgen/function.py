@@ -198,6 +198,8 @@ def load_table(path=TABLE):
         keys = sorted(entry)
         if len(keys) != 1 or keys[0] not in KINDS:
             raise FunctionError(f"{path}: {name} needs exactly one of {', '.join(KINDS)}, has {keys}")
+        if not isinstance(entry[keys[0]], str):
+            raise FunctionError(f"{path}: {name}: {keys[0]} is not a string")
         entries[name] = (keys[0], entry[keys[0]])
     return entries
 

@@ -159,6 +159,7 @@ def test_bad_function_fails(kind, text, inputs, message):
     ("[th22_1]\nthreshold = 'A B'\nlogic = 'A B'\n", "exactly one of threshold, logic"),
     ("[th22_1]\nset = 'A B'\n", "exactly one of threshold, logic"),
     ("th22_1 = 'A B'\n", "th22_1 is not a table"),
+    ("[th22_1]\nthreshold = 3\n", "th22_1: threshold is not a string"),
     ("[th33_1]\nthreshold = 'A B'\n", "th22_1 has no entry"),
 ])
 def test_bad_table_fails(tmp_path, text, message):

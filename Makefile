@@ -26,7 +26,9 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install -q --no-input -e .
 	touch $@
 
-cells: $(LEFS)
+# free met1 tracks are printed for each cell, not gated
+cells: $(LEFS) $(INSTALLED)
+	$(PYTHON) -m cellgen.tracks $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
 
 orders: $(ORDERS)
 

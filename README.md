@@ -57,5 +57,7 @@ which CI prints.
 | doc/ | design review, cell notes, QA kit reference |
 
 `make cells` writes each cell's .mag, GDS and LEF into build/, one Magic
-process a cell. The committed LEF and order files are held to the rebuilt
-ones by the `[[rebuilt]]` entries of `signoff/ncl.toml`.
+process a cell. It then prints, for every cell, which of the six inner met1
+tracks are free and the area of met1 between the rails (`cellgen/tracks.py`).
+The count is measured and not gated. The committed LEF and order files are
+held to the rebuilt ones by the `[[rebuilt]]` entries of `signoff/ncl.toml`.

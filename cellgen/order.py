@@ -27,11 +27,13 @@ FINGER_MAX = {"n": Fraction("0.65"), "p": Fraction("1.00")}
 GRID = Fraction("0.005")
 # smallest binned width, um
 MIN_WIDTH = Fraction("0.42")
+# nets the rails carry, left out of the span
+SUPPLIES = frozenset({"VPWR", "VGND"})
 
 # The budget is a z3 resource count for the whole run, so the result does not
-# depend on machine speed. With z3-solver 5.5.0.0 th22_1 used 0.04 M, synthetic24
-# 2.0 M, a 27-gate TH34w2-like cell 3.5 M and random rows of 20 to 26 gates up to 20 M.
-DEFAULT_RLIMIT = 50_000_000
+# depend on machine speed. With z3-solver 5.5.0.0 and the span objective th22_1
+# used 0.26 M and synthetic24 9.4 M, most of it in the span descent.
+DEFAULT_RLIMIT = 100_000_000
 # z3 takes rlimit as an unsigned 32-bit value
 RLIMIT_MAX = 2**32 - 1
 
@@ -271,6 +273,43 @@ def min_misaligned(n_row, p_row) -> int:
     return max(0, columns - sum(min(count, p_gates[g]) for g, count in n_gates.items()))
 
 
+def terminal_counts(fingers) -> dict[str, dict[str, tuple[int, int]]]:
+    counts: dict[str, dict[str, list[int]]] = {}
+    for f in fingers:
+        for net, kind in ((f.drain, 1), (f.source, 1), (f.gate, 0)):
+            if net not in SUPPLIES:
+                counts.setdefault(net, {}).setdefault(f.row, [0, 0])[kind] += 1
+    return {net: {row: tuple(pair) for row, pair in rows.items()} for net, rows in counts.items()}
+
+
+def min_span(fingers) -> int:
+    """Least total span the internal nets can have, in half columns.
+
+    Positions count node k of a row as 2k and the gate of slot s as 2s + 1. In
+    one row, g gates of a net take g odd positions, d diffusion terminals take
+    at least ceil(d / 2) even ones (two devices meet at a node), and a gate
+    with a node needs one step. The bound is the largest of these per net.
+    """
+    total = 0
+    for rows in terminal_counts(fingers).values():
+        best = 0
+        for gates, diffusion in rows.values():
+            nodes = (diffusion + 1) // 2
+            best = max(best, 2 * (gates - 1), 2 * (nodes - 1), 1 if gates and nodes else 0)
+        total += best
+    return total
+
+
+def net_spans(rows) -> dict[str, int]:
+    positions: dict[str, list[int]] = {}
+    for placed in rows.values():
+        for s, item in enumerate(placed):
+            for net, at in ((item.left, 2 * s), (item.finger.gate, 2 * s + 1), (item.right, 2 * s + 2)):
+                if net not in SUPPLIES:
+                    positions.setdefault(net, []).append(at)
+    return {net: max(at) - min(at) for net, at in sorted(positions.items())}
+
+
 @dataclass(frozen=True)
 class Placed:
     finger: Finger
@@ -283,6 +322,7 @@ class Placement:
     rows: dict[str, list[Placed]]
     breaks: dict[str, int]
     misaligned: int
+    spans: dict[str, int]
     rlimit: int
     used: int
 
@@ -374,12 +414,14 @@ class _Run:
     def count(self, terms) -> int:
         return sum(self.value(term) for term in terms)
 
-    # least number of true terms, lower bound first
-    def minimise(self, terms, lower: int) -> int:
+    # Least number of true terms. A bound that is usually met is tried first;
+    # a loose one is only a stop, because proving it unmet can cost more than
+    # the whole descent.
+    def minimise(self, terms, lower: int, tight: bool = True) -> int:
         z3 = self.z3
         if not terms:
             return 0
-        if self.check_with(z3.PbLe([(t, 1) for t in terms], lower)):
+        if tight and self.check_with(z3.PbLe([(t, 1) for t in terms], lower)):
             return lower
         if not self.check():
             raise OrderError("the placement model has no solution (internal error)")
@@ -479,6 +521,16 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
         run.minimise(breaks[row], min_breaks(rows[row]))
     run.minimise(misaligned, min_misaligned(rows["n"], rows["p"]))
 
+    # Rows of equal length mirror into a placement with the same breaks,
+    # alignment and span, so the first device by name can be held to the left
+    # half. The tie-break below would put it there anyway.
+    if order and len(rows["n"]) == len(rows["p"]):
+        first = order[0]
+        solver.add(z3.Or(slot[first.name][: (len(rows[first.row]) + 1) // 2], ctx))
+
+    steps = _span_steps(z3, ctx, solver, left, right, gate)
+    run.minimise(steps, min_span(order), tight=False)
+
     # tie-break, lowest slots then unflipped
     for f in order:
         at = next(s for s, x in enumerate(slot[f.name]) if run.value(x))
@@ -499,13 +551,44 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
             by_slot[at] = Placed(f, f.source if flipped else f.drain, f.drain if flipped else f.source)
         placed[row] = [by_slot[s] for s in range(len(members))]
     counts = {row: count_breaks(placed[row]) for row in ROWS}
-    result = Placement(placed, counts, count_misaligned(placed["n"], placed["p"]), rlimit, run.used())
+    spans = net_spans(placed)
+    result = Placement(placed, counts, count_misaligned(placed["n"], placed["p"]), spans, rlimit, run.used())
 
     # read-back check against the model
     want_breaks = run.count([b for row in ROWS for b in breaks[row]])
-    if sum(counts.values()) != want_breaks or result.misaligned != run.count(misaligned):
+    if (
+        sum(counts.values()) != want_breaks
+        or result.misaligned != run.count(misaligned)
+        or sum(spans.values()) != run.count(steps)
+    ):
         raise OrderError("placement read back from z3 disagrees with the model (internal error)")
     return result
+
+
+def _span_steps(z3, ctx, solver, left, right, gate):
+    """One Bool per unit step of each internal net's span, over both rows.
+
+    A step from position p to p + 1 lies in the span when the net has a
+    terminal at p or left of it and another at p + 1 or right of it.
+    """
+    at: dict[str, dict[int, list]] = {}
+    for terms, offset in ((left, 0), (gate, 1), (right, 2)):
+        for (_, slot, net), var in terms.items():
+            at.setdefault(net, {}).setdefault(2 * slot + offset, []).append(var)
+    steps = []
+    for net in sorted(at):
+        if net in SUPPLIES:
+            continue
+        last = max(at[net])
+        here = [z3.Or(at[net].get(p, []), ctx) if p in at[net] else z3.BoolVal(False, ctx) for p in range(last + 1)]
+        before, after = [], [None] * (last + 1)
+        for p in range(last + 1):
+            before.append(here[p] if p == 0 else _defined(z3, ctx, solver, f"before:{net}:{p}", [before[-1], here[p]]))
+        for p in reversed(range(last + 1)):
+            after[p] = here[p] if p == last else _defined(z3, ctx, solver, f"after:{net}:{p}", [after[p + 1], here[p]])
+        for p in range(last):
+            steps.append(_defined(z3, ctx, solver, f"step:{net}:{p}", [z3.And(before[p], after[p + 1])]))
+    return steps
 
 
 # named Bool for a disjunction, False when empty
@@ -520,6 +603,8 @@ def render(cdl_name: str, placement: Placement) -> str:
         f"# generated by cellgen/order.py from {cdl_name}; edit the schematic and run it again",
         f"# z3-solver {z3_version()}, rlimit {placement.rlimit}, used {placement.used}",
         f"# breaks n {placement.breaks['n']} p {placement.breaks['p']}, misaligned columns {placement.misaligned}",
+        f"# net span {sum(placement.spans.values())} half columns: "
+        + " ".join(f"{net} {span}" for net, span in placement.spans.items()),
         "# row slot device gate left right width",
     ]
     for row in ROWS:
@@ -558,7 +643,8 @@ def main(argv=None) -> int:
             "The n row takes sky130_fd_pr__nfet_01v8 and the p row takes sky130_fd_pr__pfet_01v8 and "
             "sky130_fd_pr__pfet_01v8_hvt. Devices wider than their half row (0.65 um n, 1.00 um p) are folded "
             "into equal fingers. Each row is ordered for the fewest diffusion breaks, then the fewest misaligned "
-            "gate columns, and ties are broken by device name, so a schematic always gives the same order. "
+            "gate columns, then the least span of the nets other than VPWR and VGND (the wiring li1 must "
+            "carry), and ties are broken by device name, so a schematic always gives the same order. "
             "The run stops on the z3 resource count, not on time, and writes nothing unless it finished. "
             "It refuses to run with a z3-solver other than the one pinned in pyproject.toml."
         ),

@@ -86,7 +86,58 @@ def test_unavoidable_break_meets_the_bound(tmp_path):
     assert header[2] == "# breaks n 1 p 1, misaligned columns 0"
 
 
-# every placement enumerated, best by breaks, misalignment and tie-break
+# total span of the non-supply nets, node k at 2k and the gate of slot s at 2s + 1
+def span(rows):
+    at = {}
+    for placed in rows.values():
+        for s, (gate, left, right) in enumerate(placed):
+            for net, x in ((left, 2 * s), (gate, 2 * s + 1), (right, 2 * s + 2)):
+                if net not in ("VPWR", "VGND"):
+                    at.setdefault(net, []).append(x)
+    return sum(max(x) - min(x) for x in at.values())
+
+
+def test_span_settles_an_order_that_breaks_leave_open(tmp_path):
+    # Net b has three diffusion terminals and c one, so every row without a
+    # break runs from b to c. There are four such rows (positions: node k at
+    # 2k, gate of slot s at 2s + 1):
+    #   XP1 XP2 XT   b a b c   c at 1 and 6, b at 0 and 4: span 5 + 4 = 9
+    #   XP2 XP1 XT   b a b c   c at 3 and 6, b at 0 and 4: span 3 + 4 = 7
+    #   XT XP1 XP2   c b a b   c at 0 and 3, b at 2 and 6: span 3 + 4 = 7
+    #   XT XP2 XP1   c b a b   c at 0 and 5, b at 2 and 6: span 5 + 4 = 9
+    # By name alone XP1 would take slot 0. The span puts it in slot 1, and the
+    # name order then puts XP2 before it.
+    code, out = run(CASES / "span_row.cdl", tmp_path)
+    assert code == 0
+    header, rows = read_order(out.read_text())
+    assert rows["p"] == []
+    assert rows["n"] == [
+        ("XP2", "g2", "b", "a", "0.42"),
+        ("XP1", "c", "a", "b", "0.42"),
+        ("XT", "g3", "b", "c", "0.42"),
+    ]
+    assert header[3] == "# net span 7 half columns: a 0 b 4 c 3 g2 0 g3 0"
+    by_name = {"n": [("c", "b", "a"), ("g2", "a", "b"), ("g3", "b", "c")]}
+    assert span(by_name) == 9 and breaks([(None,) + r for r in by_name["n"]]) == 0
+
+
+def test_span_bound_is_below_every_order_found():
+    for cdl in (TH22, CASES / "aoi21_buf.cdl", CASES / "span_row.cdl"):
+        fingers = order.fold(order.parse_cdl(cdl).devices)
+        placement = order.place(fingers)
+        assert 0 < order.min_span(fingers) <= sum(placement.spans.values())
+
+
+def test_th22_1_records_its_net_span(tmp_path):
+    header, rows = read_order(order.generate(TH22))
+    total = span({r: [d[1:4] for d in rows[r]] for r in rows})
+    assert header[3].startswith(f"# net span {total} half columns: ")
+    spans = dict(zip(*[iter(header[3].split(": ")[1].split())] * 2))
+    assert sum(int(v) for v in spans.values()) == total
+    assert "VPWR" not in spans and "VGND" not in spans
+
+
+# every placement enumerated, best by breaks, misalignment, span and tie-break
 def brute_force(fingers):
     by_row = {r: [f for f in fingers if f.row == r] for r in ("n", "p")}
     options = {}
@@ -106,7 +157,8 @@ def brute_force(fingers):
         slot = {f.name: i for o in pair for i, f in enumerate(o[1])}
         flip = {f.name: fl for o in pair for f, fl in zip(o[1], o[2])}
         mis = sum(a.gate != b.gate for a, b in zip(n[1], p[1]))
-        return (mis, [slot[f.name] for f in names], [flip[f.name] for f in names])
+        rows = {r: [(f.gate, s[0], s[1]) for f, s in zip(o[1], o[3])] for r, o in (("n", n), ("p", p))}
+        return (mis, span(rows), [slot[f.name] for f in names], [flip[f.name] for f in names])
 
     n, p = min(itertools.product(options["n"], options["p"]), key=key)
     return {
@@ -174,8 +226,9 @@ def test_wide_pfet_folds_into_fingers_placed_as_devices(tmp_path):
     code, out = run(CASES / "fold_pfet.cdl", tmp_path)
     assert code == 0
     header, rows = read_order(out.read_text())
-    assert rows["n"] == [("MN", "A", "Y", "VGND", "0.65")]
-    assert sorted(rows["p"]) == [("XP.f0", "A", "Y", "VPWR", "1.0"), ("XP.f1", "A", "VPWR", "Y", "1.0")]
+    # the fingers share Y between them, and the nfet turns Y under it
+    assert rows["n"] == [("MN", "A", "VGND", "Y", "0.65")]
+    assert rows["p"] == [("XP.f0", "A", "VPWR", "Y", "1.0"), ("XP.f1", "A", "Y", "VPWR", "1.0")]
     assert breaks(rows["p"]) == 0
 
 
@@ -188,8 +241,8 @@ def test_hvt_pfet_is_placed_and_folded_in_the_p_row(tmp_path):
         ".ENDS inv_hvt\n"
     )
     _, rows = read_order(order.generate(cdl))
-    assert rows["n"] == [("XN", "A", "Y", "VGND", "0.65")]
-    assert sorted(rows["p"]) == [("XP.f0", "A", "Y", "VPWR", "1.0"), ("XP.f1", "A", "VPWR", "Y", "1.0")]
+    assert rows["n"] == [("XN", "A", "VGND", "Y", "0.65")]
+    assert rows["p"] == [("XP.f0", "A", "VPWR", "Y", "1.0"), ("XP.f1", "A", "Y", "VPWR", "1.0")]
 
 
 @pytest.mark.parametrize(

@@ -26,9 +26,9 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install -q --no-input -e .
 	touch $@
 
-# free met1 tracks are printed for each cell, not gated
+# every cell must leave four of the six inner met1 tracks to the router
 cells: $(LEFS) $(INSTALLED)
-	$(PYTHON) -m cellgen.tracks $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
+	$(PYTHON) -m cellgen.tracks --least 4 $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
 
 orders: $(ORDERS)
 

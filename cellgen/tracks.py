@@ -159,7 +159,13 @@ def main(argv=None) -> int:
         "--gds", action="append", nargs="+", required=True, metavar=("FILE", "CELL"),
         help="a GDS file and the cells to measure in it; may be given more than once",
     )
+    parser.add_argument(
+        "--least", type=int, default=0, metavar="N",
+        help="fail every cell with fewer than N free tracks (default 0, no floor)",
+    )
     args = parser.parse_args(argv)
+    if not 0 <= args.least <= len(TRACKS):
+        parser.error(f"--least must be between 0 and {len(TRACKS)}")
     for group in args.gds:
         if len(group) < 2:
             parser.error(f"--gds {group[0]}: name at least one cell")
@@ -177,7 +183,13 @@ def main(argv=None) -> int:
             continue
         for name in cells:
             try:
-                print(measure(layouts[path], path, name).line(), flush=True)
+                result = measure(layouts[path], path, name)
+                print(result.line(), flush=True)
+                if len(result.free) < args.least:
+                    raise TracksError(
+                        f"{path}: cell {name} keeps {len(result.free)} free inner met1 tracks, "
+                        f"fewer than {args.least}"
+                    )
             except TracksError as error:
                 print(f"cellgen.tracks: error: {error}", file=sys.stderr, flush=True)
                 failed = True

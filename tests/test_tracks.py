@@ -40,7 +40,11 @@ def measure(path, name="made"):
 
 def run(capsys, *groups):
     argv = []
-    for path, *cells in groups:
+    for group in groups:
+        if isinstance(group, str):
+            argv.append(group)
+            continue
+        path, *cells = group
         argv += ["--gds", str(path), *cells]
     code = tracks.main(argv)
     out, err = capsys.readouterr()
@@ -124,6 +128,30 @@ def test_no_free_track_prints_no_list(tmp_path, capsys):
     code, out, _ = run(capsys, (gds, "made"))
     assert code == 0
     assert out == "made: free inner met1 tracks 0 of 6, inner met1 3.901 um2\n"
+
+
+# straps centred on the first tracks block exactly those
+@pytest.mark.parametrize("blocked, least, code", [(2, 4, 0), (3, 4, 1), (2, 3, 0), (6, 1, 1), (0, 6, 0)])
+def test_floor_on_free_tracks(tmp_path, capsys, blocked, least, code):
+    straps = [(DRAWING, db.Box(460, y - 115, 1380, y + 115)) for y in tracks.TRACKS[:blocked]]
+    gds = write_gds(tmp_path / "floor.gds", straps)
+    got, out, err = run(capsys, (gds, "made"), "--least", str(least))
+    assert got == code
+    assert out.startswith(f"made: free inner met1 tracks {6 - blocked} of 6")
+    if code:
+        assert f"cell made keeps {6 - blocked} free inner met1 tracks, fewer than {least}" in err
+    else:
+        assert err == ""
+
+
+@pytest.mark.parametrize("least", ["-1", "7", "four"])
+def test_floor_out_of_range_fails(tmp_path, least):
+    gds = write_gds(tmp_path / "rails.gds")
+    proc = subprocess.run(
+        [sys.executable, "-m", "cellgen.tracks", "--gds", str(gds), "made", "--least", least],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert proc.returncode == 2 and proc.stdout == ""
 
 
 def write_bad(tmp_path, kind):

@@ -58,6 +58,6 @@ which CI prints.
 
 `make cells` writes each cell's .mag, GDS and LEF into build/, one Magic
 process a cell. It then prints, for every cell, which of the six inner met1
-tracks are free and the area of met1 between the rails (`cellgen/tracks.py`).
-The count is measured and not gated. The committed LEF and order files are
+tracks are free and the area of met1 between the rails (`cellgen/tracks.py`),
+and fails if a cell leaves fewer than four tracks free. The committed LEF and order files are
 held to the rebuilt ones by the `[[rebuilt]]` entries of `signoff/ncl.toml`.

@@ -17,10 +17,10 @@ later part. The parts are named as follows in the tables.
 
    * - Part
      - Delivers
-   * - th22_1 (current)
+   * - th22_1
      - th22_1 through layout and ``signoff run`` in CI, with the cell template
        and the z3 transistor order
-   * - li1 wiring
+   * - li1 wiring (current)
      - th22_1 redrawn with its wiring on li1, the net span objective of the
        transistor order and the count of free met1 tracks over each cell
    * - thxor0_1 and th24comp_1
@@ -379,8 +379,11 @@ sizing study of thxor0_1, and by trying the project from a fresh clone.
      - Wiring on li1, with met1 only where li1 must cross itself. The order
        model minimises the span of internal nets after breaks. Every cell
        keeps at least 4 free tracks.
-     - The free-track measurement with its tests and the redrawn th22_1 come
-       with the li1 wiring part.
+     - * ``make cells`` measures the free tracks of every cell and fails one
+         with fewer than four (tests/test_tracks.py). The redrawn th22_1
+         keeps 5, with one met1 strap under OBS where X crosses z.
+       * The span objective is tested on a hand-worked row
+         (tests/test_order.py).
    * - 3
      - In 394 schematic sizings of thxor0_1 the output pfet, not the reset
        width, set the imbalance. 1.0 um reset pfets with a 0.55 um output

@@ -93,6 +93,65 @@ th22_1                     8      3.68        2.72         10.01
 sky130_fd_sc_hd__maj3_1    8      3.68        2.72         10.01
 =========================  =====  ==========  ===========  ==========
 
+Layout
+------
+
+The transistor order comes from ``cellgen/order.py`` (file
+``cells/th22/th22_1.order``). Both rows are unbroken and every column carries
+one gate net in both rows. Among such orders the model takes the one with the
+least span of the internal nets, counted in half columns (node k at 2k, the
+gate of slot s at 2s + 1) from each net's leftmost terminal to its rightmost.
+
+====  ======  =====================  ==========  ========================
+Slot  Gate    n row                  p row       Nodes, left to right
+====  ======  =====================  ==========  ========================
+0     A       XH1A                   XH0A        hn, VGND / hp, VPWR
+1     B       XH1B                   XH0B        VGND, hn / VPWR, hp
+2     X       XH1                    XH0         hn, z / hp, z
+3     B       XSETB                  XRSTB       z, sn / z, rp
+4     A       XSETA                  XRSTA       sn, VGND / rp, VPWR
+5     z       XOUTN                  XOUTP       VGND, X / VPWR, X
+====  ======  =====================  ==========  ========================
+
+The total span is 32 half columns (A 8, B 4, X 7, z 5, hn 4, hp 4, sn and rp
+0), or 28 in each row on its own. The order drawn before the span objective
+had 44 (36 a row).
+
+The wiring is on li1 except for one met1 strap. The hold nodes hn and hp are
+strapped just inside the diffusion, over the supply contacts between them,
+whose li1 ends flush with the cut. Both halves of z run from node 3 to the
+output gate, where one li1 column joins them over the output devices and
+contacts the gate. A and B run through the gap that z leaves at node 3 to
+the set gates. X must reach the hold gates at slot 2, outside the loop that z
+closes, so it crosses z on met1, from the hold-gate contact to the output
+drain along the 0.85 um track. Only that track is lost to the router, and the
+strap is OBS in the LEF, because the template moves met1 of signal nets out of
+the pins.
+
+The free tracks and the met1 between the rails are printed by ``make cells``
+for our cells and by
+``python -m cellgen.tracks --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds``
+with the kit's cell names. A track is free when a 0.14 um wire along it, across
+the whole cell, keeps 0.14 um from every met1 shape. ``make cells`` fails a
+cell that leaves fewer than four free.
+
+=========================  ===========  ==============================  ===========
+Cell                       Free tracks  Free at y (um)                  Inner met1
+                                                                        (um2)
+=========================  ===========  ==============================  ===========
+th22_1                     5 of 6       0.51, 1.19, 1.53, 1.87, 2.21    0.496
+th22_1, earlier layout     1 of 6       1.87                            1.769
+sky130_fd_sc_hd__maj3_1    6 of 6       all                             0.000
+sky130_fd_sc_hd__a22o_1    6 of 6       all                             0.000
+sky130_fd_sc_hd__o22a_1    6 of 6       all                             0.000
+sky130_fd_sc_hd__xor2_1    6 of 6       all                             0.000
+sky130_fd_sc_hd__dfxtp_1   4 of 6       0.51, 0.85, 1.19, 2.21          1.271
+=========================  ===========  ==============================  ===========
+
+The earlier layout carried hn, hp, z and X on four met1 straps. Its row is
+from ``make cells`` at the commit that added the measurement, before the
+redraw.
+
 Balance rule
 ------------
 
@@ -319,18 +378,23 @@ Commands: ``signoff extract signoff/ncl.toml th22_1``, then
 Arc    Corner        Schematic  Extracted   Extracted   Extracted  Band
                      ratio      rise (ps)   fall (ps)   ratio
 =====  ============  =========  ==========  ==========  =========  ====
-A->X   tt_025C_1v80  0.922      227.7       255.6       0.891      in
-B->X   tt_025C_1v80  1.014      240.7       251.3       0.958      in
-A->X   ss_100C_1v60  0.998      353.8       365.7       0.968      in
-B->X   ss_100C_1v60  1.085      369.8       360.4       1.026      in
+A->X   tt_025C_1v80  0.922      225.5       248.7       0.907      in
+B->X   tt_025C_1v80  1.014      233.3       238.9       0.977      in
+A->X   ss_100C_1v60  0.998      352.0       358.1       0.983      in
+B->X   ss_100C_1v60  1.085      358.9       343.2       1.046      in
 =====  ============  =========  ==========  ==========  =========  ====
 
-The extracted netlist reads 0.03 to 0.06 lower than the schematic, because it
-carries the junction capacitance of every source and drain and the wiring
-capacitance between nets, which the schematic lacks. The rise delays grow by
-27 to 33 percent and the fall delays by 33 to 39 percent, since the added
-charge on z slows its rise through the hvt reset stack most. At tt, z rises 39 ps later in the fall arc of A but
-falls only 20 ps later in its rise arc.
+The extracted ratios are 0.015 to 0.039 lower than the schematic ones, because
+the extracted netlist carries the junction capacitance of every source and
+drain and the wiring capacitance between nets, which the schematic lacks. The
+rise delays grow by 23 to 32 percent and the fall delays by 28 to 34 percent
+over the schematic. The added charge on z slows its rise through the hvt reset
+stack most. At tt, z rises 37 ps later in the fall arc of A than on the
+schematic but falls only 23 ps later in its rise arc.
+
+The earlier layout, with its four met1 straps, gave extracted ratios of 0.891
+(A) and 0.958 (B) at tt and 0.968 and 1.026 at ss, and delays 0.5 to 5 percent
+longer than those above, in the run of the same commands before the redraw.
 
 Sweep tool
 ----------

@@ -220,21 +220,21 @@ proc stdcell::rows {gate_x node_x} {
     }
 }
 
-# contacts on a node: cuts from y1 to y2 (cut edges), li1 strip over them
+# diffusion cuts on a node, evenly spread between y1 and y2 (cut edges);
+# returns the node x and the y span the cuts take
 
-proc stdcell::contacts {row node y1 y2} {
+proc stdcell::cuts {caller row node y1 y2} {
     variable nodes
     variable cut
-    variable li_over_cut
     set x [lindex $nodes $node]
     if {$x eq ""} {
-        error "stdcell::contacts: node $node of row $row has no contact position"
+        error "stdcell::$caller: node $node of row $row has no contact position"
     }
     set type [expr {$row eq "n" ? "ndiffc" : "pdiffc"}]
     set half [expr {$cut / 2.0}]
     set count [expr {int(floor(($y2 - $y1 + $cut + 1e-9) / (2 * $cut)))}]
     if {$count < 1} {
-        error "stdcell::contacts: no room for a cut on node $node of row $row"
+        error "stdcell::$caller: no room for a cut on node $node of row $row"
     }
     set used [expr {(2 * $count - 1) * $cut}]
     set start [expr {$y1 + (($y2 - $y1) - $used) / 2.0}]
@@ -242,39 +242,33 @@ proc stdcell::contacts {row node y1 y2} {
         set cy [expr {$start + 2 * $k * $cut}]
         rect $type [expr {$x - $half}] $cy [expr {$x + $half}] [expr {$cy + $cut}]
     }
+    return [list $x $start [expr {$start + $used}]]
+}
+
+# contacts on a node, li1 strip over them
+
+proc stdcell::contacts {row node y1 y2} {
+    variable cut
+    variable li_over_cut
+    set x [lindex [cuts contacts $row $node $y1 $y2] 0]
+    set half [expr {$cut / 2.0}]
     rect locali [expr {$x - $half}] [expr {$y1 - $li_over_cut}] [expr {$x + $half}] [expr {$y2 + $li_over_cut}]
 }
 
-# supply contacts on a node: cuts from y1 to y2, li1 0.08 um wider than the
-# cuts on both sides and carried to the rail, so that it ends flush with the
-# innermost cut and leaves the most room for wiring above it
+# supply contacts on a node: li1 0.08 um wider than the cuts on both sides and
+# carried to the rail, so that it ends flush with the innermost cut and leaves
+# the most room for wiring above it
 
 proc stdcell::rail_contacts {row node y1 y2} {
-    variable nodes
     variable height
     variable cut
     variable li_over_cut
-    set x [lindex $nodes $node]
-    if {$x eq ""} {
-        error "stdcell::rail_contacts: node $node of row $row has no contact position"
-    }
-    set type [expr {$row eq "n" ? "ndiffc" : "pdiffc"}]
-    set half [expr {$cut / 2.0}]
-    set count [expr {int(floor(($y2 - $y1 + $cut + 1e-9) / (2 * $cut)))}]
-    if {$count < 1} {
-        error "stdcell::rail_contacts: no room for a cut on node $node of row $row"
-    }
-    set used [expr {(2 * $count - 1) * $cut}]
-    set start [expr {$y1 + (($y2 - $y1) - $used) / 2.0}]
-    for {set k 0} {$k < $count} {incr k} {
-        set cy [expr {$start + 2 * $k * $cut}]
-        rect $type [expr {$x - $half}] $cy [expr {$x + $half}] [expr {$cy + $cut}]
-    }
-    set edge [expr {$half + $li_over_cut}]
+    lassign [cuts rail_contacts $row $node $y1 $y2] x bottom top
+    set edge [expr {$cut / 2.0 + $li_over_cut}]
     if {$row eq "n"} {
-        rect locali [expr {$x - $edge}] 0 [expr {$x + $edge}] [expr {$start + $used}]
+        rect locali [expr {$x - $edge}] 0 [expr {$x + $edge}] $top
     } else {
-        rect locali [expr {$x - $edge}] $start [expr {$x + $edge}] $height
+        rect locali [expr {$x - $edge}] $bottom [expr {$x + $edge}] $height
     }
 }
 

@@ -379,6 +379,7 @@ proc stdcell::finish {build} {
 # their met1 moves to OBS.
 
 proc stdcell::obstruct_signal_met1 {text} {
+    variable name
     set out {}
     set moved {}
     set signal 0
@@ -394,10 +395,10 @@ proc stdcell::obstruct_signal_met1 {text} {
         } elseif {$pin ne "" && $words eq "USE SIGNAL ;"} {
             set signal 1
         } elseif {$pin ne "" && [regexp {^LAYER (\S+) ;$} $words -> layer]} {
-            if {$signal && $layer eq "metal1" || $signal && $layer eq "met1"} continue
+            if {$signal && $layer in {met1 metal1}} continue
         } elseif {$pin ne "" && $words eq "END"} {
             set layer ""
-        } elseif {$pin ne "" && $signal && ($layer eq "met1" || $layer eq "metal1")} {
+        } elseif {$pin ne "" && $signal && $layer in {met1 metal1}} {
             if {![regexp {^RECT } $words]} {
                 error "stdcell::obstruct_signal_met1: pin $pin has met1 that is not a RECT: $words"
             }
@@ -409,7 +410,7 @@ proc stdcell::obstruct_signal_met1 {text} {
             set moved {}
             continue
         }
-        if {$words eq "END [set ::stdcell::name]" && [llength $moved] > 0} {
+        if {$words eq "END $name" && [llength $moved] > 0} {
             lappend out "  OBS" "      LAYER met1 ;" {*}$moved "  END"
             set moved {}
         }

@@ -426,7 +426,9 @@ class _Run:
         if not self.check():
             raise OrderError("the placement model has no solution (internal error)")
         best = self.count(terms)
-        while best > lower + 1 and self.check_with(z3.PbLe([(t, 1) for t in terms], best - 1)):
+        # a tight bound is already known unmet, a loose one must still be tried
+        floor = lower + 1 if tight else lower
+        while best > floor and self.check_with(z3.PbLe([(t, 1) for t in terms], best - 1)):
             best = self.count(terms)
         self.solver.add(z3.PbLe([(t, 1) for t in terms], best))
         return best

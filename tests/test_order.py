@@ -137,6 +137,30 @@ def test_th22_1_records_its_net_span(tmp_path):
     assert "VPWR" not in spans and "VGND" not in spans
 
 
+@pytest.mark.parametrize("tight", [True, False])
+def test_minimise_reaches_a_bound_one_below_its_first_solution(monkeypatch, tight):
+    # The first model is forced to two true terms, one above the optimum of 1,
+    # which is also the bound. A loose bound is not tried first, so the descent
+    # itself must reach it.
+    import z3
+
+    run = order._Run(z3, 10_000_000)
+    a, b, c = (z3.Bool(name, run.ctx) for name in "abc")
+    run.solver.add(z3.Or(a, b, c))
+    force = z3.Bool("force", run.ctx)
+    run.solver.add(z3.Implies(force, z3.And(a, b, z3.Not(c))))
+    check = order._Run.check
+    calls = []
+
+    def first_forced(self, *assumptions):
+        calls.append(assumptions)
+        return check(self, *(assumptions or (() if len(calls) > 1 else (force,))))
+
+    monkeypatch.setattr(order._Run, "check", first_forced)
+    assert run.minimise([a, b, c], 1, tight=tight) == 1
+    assert run.count([a, b, c]) == 1
+
+
 # every placement enumerated, best by breaks, misalignment, span and tie-break
 def brute_force(fingers):
     by_row = {r: [f for f in fingers if f.row == r] for r in ("n", "p")}

@@ -88,6 +88,12 @@ def test_signal_met1_polygon_fails(tmp_path):
     assert out.startswith("error: stdcell::obstruct_signal_met1: pin A has met1 that is not a RECT")
 
 
+def test_moved_met1_with_nowhere_to_go_fails(tmp_path):
+    text = macro(PIN_A.format(met1=STRAP)).replace("END cellx", "END othercell")
+    out = obstruct(tmp_path, text)
+    assert out.startswith("error: stdcell::obstruct_signal_met1: no OBS and no END cellx")
+
+
 @pytest.mark.parametrize("lef", sorted((ROOT / "cells").glob("*/*.lef")), ids=lambda p: p.stem)
 def test_committed_signal_pins_carry_no_met1(lef):
     pin = None

@@ -416,6 +416,9 @@ proc stdcell::obstruct_signal_met1 {text} {
         }
         lappend out $line
     }
+    if {[llength $moved] > 0} {
+        error "stdcell::obstruct_signal_met1: no OBS and no END $name to take the met1 of the signal pins"
+    }
     return [join $out "\n"]
 }
 

@@ -9,8 +9,11 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CDLS := $(wildcard cells/*/*.cdl)
-CELLS := $(notdir $(basename $(CDLS)))
-LEFS := $(foreach c,$(CDLS),build/lef/$(notdir $(c:.cdl=.lef)))
+# a cell is built once its layout script exists; until then its schematic and
+# order are checked on their own
+LAYOUTS := $(wildcard cells/*/*.tcl)
+CELLS := $(notdir $(basename $(LAYOUTS)))
+LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 ORDERS := $(foreach c,$(CDLS),build/order/$(notdir $(c:.cdl=.order)))
 
 .PHONY: all venv cells orders signoff pytest test lint clean

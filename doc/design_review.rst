@@ -422,3 +422,85 @@ sizing study of thxor0_1, and by trying the project from a fresh clone.
          (A + B)(C + D) and replays each on a plain model of the gate.
        * ``tests/test_sweep.py`` runs every arc of an AB + CD schematic in
          ngspice and shows that the old stimulus trips the hold check.
+
+Cases from the sizing and layout of thxor0_1 and th24comp_1
+-----------------------------------------------------------
+
+These cases were worked while sizing and ordering the two four-input cells.
+The first four came from a schematic sizing study of thxor0_1 and were each
+run again on the committed schematics. The sweeps named here are in the notes
+of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - Single-finger 1.0 um reset pfets balance every arc at both corners
+       once the output pfet is narrowed, so the reset pfets need no fingers.
+       The estimate of about 11 sites does not hold for the template as
+       drawn: the ten gate contacts must share one row between y 0.93 and
+       1.165 um at 0.48 um pitch, which needs 12 sites.
+     - medium
+     - The reset pfets are 1.00 um and unfolded. The output pfet is the
+       widest that keeps every tt ratio at 0.9 or more: 0.66 um in thxor0_1
+       and 0.63 um in th24comp_1. The site count waits for the layout.
+     - * The output pfet grids and the chosen points of both cells, at tt
+         and ss.
+       * The layout, with its width, comes with case 5.
+   * - 2
+     - Two 1.00 um fingers at the two reset positions next to VPWR, with a
+       wider output pfet, shorten the slowest tt arc from 308.8 to 275.3 ps
+       in thxor0_1 and from 299.4 to 260.9 ps in th24comp_1.
+     - low
+     - Not taken. The fingers give the p row two more slots than the n row,
+       which the template does not draw, and the cell would grow by two
+       columns. The smaller cell is kept, and the faster point is recorded.
+     - The sweeps with ``--set`` on the two top reset pfets in each cell's
+       notes.
+   * - 3
+     - The slowest arc is not the arc through A. In thxor0_1 it is the fall
+       through D (308.8 ps at tt), in th24comp_1 the fall through A
+       (299.4 ps), and rises through C and D in thxor0_1 run 16 to 36 ps
+       behind those through A and B.
+     - low
+     - The slowest arc is the one compared with the kit's cell.
+     - The comparison with a22o_1 and o22a_1 comes with the kit comparison
+       bench (plan:bench:kitcompare).
+   * - 4
+     - The output pfets of 0.66 and 0.63 um drive a rising X more weakly
+       than the kit's 1.00 um, more so at large loads.
+     - medium
+     - Not built yet. The Liberty tables and the datasheets will show the
+       drive up to the kit's largest _1 load beside a22o_1.
+     - The Liberty part (plan:view:liberty, plan:view:datasheet).
+   * - 5
+     - No wiring of either order keeps four of the six inner met1 tracks
+       free, as ``make cells`` requires. Only one li1 track runs between the
+       n contacts and the row of gate contacts, and a contact with an mcon
+       for the 0.51 um track reaches into it. In thxor0_1 hn and z alternate
+       in the n row, hq crosses hp in the p row, and X must cross z to reach
+       its hold gate. In th24comp_1 sab, hn and z cross under the reset
+       stack. Each needs a met1 crossing, three in all, and no arrangement
+       was found in which two share a track.
+     - high
+     - None yet, and both cells stay undrawn. The changes open for
+       decision:
+
+       * psdm only along the side edges, which is all the template table
+         asks for. A poly contact at y 1.60 um beside 0.42 um pfets, with
+         npc carried up from the band, passed signoff's drc on a scratch
+         cell, so gate columns with narrow pfets could take their contacts
+         above the row.
+       * An order objective that weighs wiring before net span, for example
+         an n row in which no two multi-node nets alternate. That is a
+         change to the plan and needs its own review.
+       * Three free tracks for cells of twenty devices, as the kit's fa_1,
+         xor3_1 and mux4_1 keep. That eases a figure of the plan and is not
+         done here.
+     - plan:cell:thxor0_1 and plan:cell:th24comp_1 on the pending list.

@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | command | does |
 |---|---|
-| `make lint` | builds every cell from source and runs the sign-off of our cells (the kit's own checks join it as they are built) |
+| `make lint` | builds every drawn cell from source and runs the sign-off of our cells (the kit's own checks join it as they are built) |
 | `make test` | the tests: cells, transistor orders, `signoff run signoff/ncl.toml`, pytest |
 
 Both build the Python environment in `.venv` from `pyproject.toml` first,
@@ -47,7 +47,7 @@ which CI prints.
 
 | folder | holds |
 |---|---|
-| cells/CELL/ | CDL schematic, transistor order, Magic Tcl layout, LEF |
+| cells/CELL/ | CDL schematic, transistor order, Magic Tcl layout, LEF (a cell not drawn yet has only its schematic and order) |
 | cells/functions.toml | the logic of every cell |
 | cellgen/ | z3 transistor order, the Magic cell template, cell functions and their arcs, ngspice decks and runs, the sizing sweep |
 | igneous_lint/ | the QA kit |
@@ -56,8 +56,9 @@ which CI prints.
 | tests/ | pytest; tests/cases/ holds our own fixtures |
 | doc/ | design review, cell notes, QA kit reference |
 
-`make cells` writes each cell's .mag, GDS and LEF into build/, one Magic
-process a cell. It then prints, for every cell, which of the six inner met1
+`make cells` writes the .mag, GDS and LEF of each cell that has a layout
+script into build/, one Magic process a cell. It then prints, for every cell, which of the six inner met1
 tracks are free and the area of met1 between the rails (`cellgen/tracks.py`),
-and fails if a cell leaves fewer than four tracks free. The committed LEF and order files are
+and fails if a cell leaves fewer than four tracks free. `make orders` makes the
+transistor order of every schematic. The committed LEF and order files are
 held to the rebuilt ones by the `[[rebuilt]]` entries of `signoff/ncl.toml`.

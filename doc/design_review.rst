@@ -480,8 +480,8 @@ of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
        drive up to the kit's largest _1 load beside a22o_1.
      - The Liberty part (plan:view:liberty, plan:view:datasheet).
    * - 5
-     - No wiring of either order keeps four of the six inner met1 tracks
-       free, as ``make cells`` requires. Only one li1 track runs between the
+     - No wiring of either order was found that keeps four of the six inner
+       met1 tracks free, as ``make cells`` requires. Only one li1 track runs between the
        n contacts and the row of gate contacts, and a contact with an mcon
        for the 0.51 um track reaches into it. In thxor0_1 hn and z alternate
        in the n row, hq crosses hp in the p row, and X must cross z to reach

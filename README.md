@@ -57,8 +57,9 @@ which CI prints.
 | doc/ | design review, cell notes, QA kit reference |
 
 `make cells` writes the .mag, GDS and LEF of each cell that has a layout
-script into build/, one Magic process a cell. It then prints, for every cell, which of the six inner met1
-tracks are free and the area of met1 between the rails (`cellgen/tracks.py`),
-and fails if a cell leaves fewer than four tracks free. `make orders` makes the
-transistor order of every schematic. The committed LEF and order files are
-held to the rebuilt ones by the `[[rebuilt]]` entries of `signoff/ncl.toml`.
+script into build/, one Magic process a cell. It then prints, for each of
+these cells, which of the six inner met1 tracks are free and the area of met1
+between the rails (`cellgen/tracks.py`), and fails if a cell leaves fewer than
+four tracks free. `make orders` makes the transistor order of every schematic.
+The committed LEF and order files are held to the rebuilt ones by the
+`[[rebuilt]]` entries of `signoff/ncl.toml`.

@@ -62,4 +62,5 @@ these cells, which of the six inner met1 tracks are free and the area of met1
 between the rails (`cellgen/tracks.py`), and fails if a cell leaves fewer than
 four tracks free. `make orders` makes the transistor order of every schematic.
 The committed LEF and order files are held to the rebuilt ones by the
-`[[rebuilt]]` entries of `signoff/ncl.toml`.
+`[[rebuilt]]` entries of `signoff/ncl.toml`. Sign-off judges the committed LEF,
+because that is the file that flows read.

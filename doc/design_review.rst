@@ -22,7 +22,8 @@ later part. The parts are named as follows in the tables.
        and the z3 transistor order
    * - li1 wiring (current)
      - th22_1 redrawn with its wiring on li1, the net span objective of the
-       transistor order and the count of free met1 tracks over each cell
+       transistor order, the count of free met1 tracks over each cell, and
+       the LEF faults (lef_pin_shifted and obs_removed) on th22_1
    * - thxor0_1 and th24comp_1
      - both cells through layout and ``signoff run``
    * - Liberty
@@ -36,7 +37,7 @@ later part. The parts are named as follows in the tables.
    * - pin access
      - the QA kit's access check with its fault and cases
    * - balance
-     - the QA kit's balance check, the LEF faults and the rise fault
+     - the QA kit's balance check and the rise fault
    * - XOR cells
      - xor2_1, xnor2_1 and xor3_1
    * - kit comparison
@@ -203,6 +204,8 @@ by the LEF size check, lef_pin_shifted and obs_removed by the LEF check,
 signoff's state machine on a statetable cell whose IQ is unknown at power-up,
 and Yosys and ABC with a statetable cell beside the kit library. The UNSAT core
 of CP-SAT was not tried, because ortools was not installed for that round.
+Both LEF faults are now in place on th22_1, as patches on its committed LEF,
+and the faults check of ``signoff run`` catches each of them.
 
 Second round
 ------------

@@ -53,7 +53,7 @@ which CI prints.
 | igneous_lint/ | the QA kit |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | spec/ | locked site and QA limits |
-| tests/ | pytest; tests/cases/ holds our own fixtures |
+| tests/ | pytest; tests/cases/ holds our own fixtures, and tests/cases/faults/ the faults that sign-off plants |
 | doc/ | design review, cell notes, QA kit reference |
 
 `make cells` writes the .mag, GDS and LEF of each cell that has a layout

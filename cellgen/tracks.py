@@ -7,8 +7,9 @@ from decimal import ROUND_HALF_UP, Decimal
 
 import klayout.db as db
 
-# lengths in nm, the database unit of Magic's GDS and of the kit's
-DBU_UM = 0.001
+from cellgen.gds import GdsError, find_cell, gap2, read_gds, region
+
+# lengths in nm
 HEIGHT = 2720
 MET1 = ((68, 20), (68, 16))
 RAIL_HALF = 240
@@ -20,10 +21,8 @@ SPACING = 140  # m1.2
 # names it, because the kit's GDS carries no prBoundary (235/4).
 BOUNDARY = (81, 4)
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
-
-class TracksError(Exception):
+class TracksError(GdsError):
     pass
 
 
@@ -43,77 +42,11 @@ class Measurement:
         )
 
 
-def read_gds(path: str):
-    try:
-        with open(path, "rb") as handle:
-            head = handle.read(len(GDS_HEADER))
-    except OSError as error:
-        raise TracksError(f"{path}: cannot read the GDS: {error.strerror or error}") from None
-    if head != GDS_HEADER:
-        raise TracksError(f"{path}: not a GDS file (no HEADER record at the start)")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise TracksError(f"{path}: cannot read the GDS: {reason}") from None
-    if abs(layout.dbu - DBU_UM) > 1e-12:
-        raise TracksError(f"{path}: database unit is {layout.dbu:g} um, only {DBU_UM:g} um (1 nm) is supported")
-    return layout
-
-
-def _region(layout, cell, layers):
-    region = db.Region()
-    for layer, datatype in layers:
-        index = layout.find_layer(layer, datatype)
-        if index is not None:
-            region += db.Region(cell.begin_shapes_rec(index))
-    return region
-
-
-# exact test of the distance from point (px, py) to segment (ax, ay)-(bx, by)
-def _point_segment_closer(px, py, ax, ay, bx, by, limit) -> bool:
-    vx, vy = bx - ax, by - ay
-    wx, wy = px - ax, py - ay
-    along = vx * wx + vy * wy
-    length = vx * vx + vy * vy
-    if along <= 0:
-        return wx * wx + wy * wy < limit * limit
-    if along >= length:
-        return (px - bx) ** 2 + (py - by) ** 2 < limit * limit
-    cross = vx * wy - vy * wx
-    return cross * cross < limit * limit * length
-
-
-def _point_box_closer(px, py, box, limit) -> bool:
-    dx = max(box.left - px, 0, px - box.right)
-    dy = max(box.bottom - py, 0, py - box.top)
-    return dx * dx + dy * dy < limit * limit
-
-
-def _closer(polygon, box, limit) -> bool:
-    """True when a polygon that does not touch the box comes nearer to it than limit.
-
-    The nearest points of two disjoint convex shapes include a vertex of one of
-    them, so each edge is tried from its ends and from the corners of the box.
-    """
-    corners = ((box.left, box.bottom), (box.left, box.top), (box.right, box.bottom), (box.right, box.top))
-    for edge in polygon.each_edge():
-        if _point_box_closer(edge.x1, edge.y1, box, limit):
-            return True
-        for x, y in corners:
-            if _point_segment_closer(x, y, edge.x1, edge.y1, edge.x2, edge.y2, limit):
-                return True
-    return False
-
-
 def measure(layout, path: str, name: str) -> Measurement:
-    cell = layout.cell(name)
-    if cell is None:
-        raise TracksError(f"{path}: no cell {name} in the GDS")
+    cell = find_cell(layout, path, name)
 
     # boundary
-    boundary = _region(layout, cell, (BOUNDARY,))
+    boundary = region(layout, cell, (BOUNDARY,))
     if boundary.is_empty():
         raise TracksError(f"{path}: cell {name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
     box = boundary.bbox()
@@ -127,7 +60,7 @@ def measure(layout, path: str, name: str) -> Measurement:
         )
     width = box.width()
 
-    met1 = _region(layout, cell, MET1)
+    met1 = region(layout, cell, MET1)
     met1.merge()
 
     # free tracks
@@ -136,7 +69,7 @@ def measure(layout, path: str, name: str) -> Measurement:
         wire = db.Box(0, y - WIRE // 2, width, y + WIRE // 2)
         if not met1.interacting(db.Region(wire)).is_empty():
             continue
-        if any(_closer(polygon, wire, SPACING) for polygon in met1.each()):
+        if any(gap2(polygon, db.Polygon(wire)) < SPACING * SPACING for polygon in met1.each()):
             continue
         free.append(y)
 
@@ -176,7 +109,7 @@ def main(argv=None) -> int:
         try:
             if path not in layouts:
                 layouts[path] = read_gds(path)
-        except TracksError as error:
+        except GdsError as error:
             for name in cells:
                 print(f"cellgen.tracks: error: {error} (cell {name} not measured)", file=sys.stderr, flush=True)
             failed = True
@@ -190,7 +123,7 @@ def main(argv=None) -> int:
                         f"{path}: cell {name} keeps {len(result.free)} free inner met1 tracks, "
                         f"fewer than {args.least}"
                     )
-            except TracksError as error:
+            except GdsError as error:
                 print(f"cellgen.tracks: error: {error}", file=sys.stderr, flush=True)
                 failed = True
     return 1 if failed else 0

@@ -80,3 +80,35 @@ def gap2(first, second) -> Fraction:
                 if least is None or gap < least:
                     least = gap
     return least
+
+
+# command line: --gds FILE CELL [CELL ...], given once or more
+
+def add_gds_option(parser, verb: str) -> None:
+    parser.add_argument(
+        "--gds", action="append", nargs="+", required=True, metavar=("FILE", "CELL"),
+        help=f"a GDS file and the cells to {verb} in it; may be given more than once",
+    )
+
+
+def check_gds_option(parser, groups) -> None:
+    for group in groups:
+        if len(group) < 2:
+            parser.error(f"--gds {group[0]}: name at least one cell")
+
+
+def each_cell(groups):
+    """Yield path, cell name and layout for every cell named, reading each file once.
+
+    A file that cannot be read yields its GdsError in place of the layout, once
+    for each of its cells, so that every cell is reported.
+    """
+    layouts = {}
+    for path, *names in groups:
+        if path not in layouts:
+            try:
+                layouts[path] = read_gds(path)
+            except GdsError as error:
+                layouts[path] = error
+        for name in names:
+            yield path, name, layouts[path]

@@ -7,7 +7,9 @@ from decimal import ROUND_HALF_UP, Decimal
 
 import klayout.db as db
 
-from cellgen.gds import GdsError, find_cell, gap2, read_gds, region
+from cellgen.gds import (
+    GdsError, add_gds_option, check_gds_option, each_cell, find_cell, gap2, read_gds, region,
+)
 
 # lengths in nm
 HEIGHT = 2720
@@ -88,10 +90,7 @@ def main(argv=None) -> int:
             "boundary is the 81/4 box, which must start at the origin and be 2.72 um high."
         ),
     )
-    parser.add_argument(
-        "--gds", action="append", nargs="+", required=True, metavar=("FILE", "CELL"),
-        help="a GDS file and the cells to measure in it; may be given more than once",
-    )
+    add_gds_option(parser, "measure")
     parser.add_argument(
         "--least", type=int, default=0, metavar="N",
         help="fail every cell with fewer than N free tracks (default 0, no floor)",
@@ -99,33 +98,25 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     if not 0 <= args.least <= len(TRACKS):
         parser.error(f"--least must be between 0 and {len(TRACKS)}")
-    for group in args.gds:
-        if len(group) < 2:
-            parser.error(f"--gds {group[0]}: name at least one cell")
+    check_gds_option(parser, args.gds)
 
     failed = False
-    layouts = {}
-    for path, *cells in args.gds:
-        try:
-            if path not in layouts:
-                layouts[path] = read_gds(path)
-        except GdsError as error:
-            for name in cells:
-                print(f"cellgen.tracks: error: {error} (cell {name} not measured)", file=sys.stderr, flush=True)
+    for path, name, layout in each_cell(args.gds):
+        if isinstance(layout, GdsError):
+            print(f"cellgen.tracks: error: {layout} (cell {name} not measured)", file=sys.stderr, flush=True)
             failed = True
             continue
-        for name in cells:
-            try:
-                result = measure(layouts[path], path, name)
-                print(result.line(), flush=True)
-                if len(result.free) < args.least:
-                    raise TracksError(
-                        f"{path}: cell {name} keeps {len(result.free)} free inner met1 tracks, "
-                        f"fewer than {args.least}"
-                    )
-            except GdsError as error:
-                print(f"cellgen.tracks: error: {error}", file=sys.stderr, flush=True)
-                failed = True
+        try:
+            result = measure(layout, path, name)
+            print(result.line(), flush=True)
+            if len(result.free) < args.least:
+                raise TracksError(
+                    f"{path}: cell {name} keeps {len(result.free)} free inner met1 tracks, "
+                    f"fewer than {args.least}"
+                )
+        except GdsError as error:
+            print(f"cellgen.tracks: error: {error}", file=sys.stderr, flush=True)
+            failed = True
     return 1 if failed else 0
 
 

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from cellgen import tracks
+from tests.gds_cells import write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_GDS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
@@ -18,20 +19,15 @@ PIN = (68, 16)
 
 # a unithd cell in nm, rails included unless asked otherwise
 def write_gds(path, shapes=(), name="made", width=WIDTH, boundary=None, rails=True, dbu=0.001):
-    layout = db.Layout()
-    layout.dbu = dbu
-    cell = layout.create_cell(name)
+    drawn = []
     if boundary is None:
         boundary = db.Box(0, 0, width, 2720)
     if boundary is not False:
-        cell.shapes(layout.layer(*tracks.BOUNDARY)).insert(boundary)
+        drawn.append((tracks.BOUNDARY, boundary))
     if rails:
         for bottom, top in ((-240, 240), (2480, 2960)):
-            cell.shapes(layout.layer(*DRAWING)).insert(db.Box(0, bottom, width, top))
-    for layer, shape in shapes:
-        cell.shapes(layout.layer(*layer)).insert(shape)
-    layout.write(str(path))
-    return path
+            drawn.append((DRAWING, db.Box(0, bottom, width, top)))
+    return write_cell(path, [*drawn, *shapes], name, dbu)
 
 
 def measure(path, name="made"):

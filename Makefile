@@ -29,9 +29,12 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install -q --no-input -e .
 	touch $@
 
-# every cell must leave four of the six inner met1 tracks to the router
+# every cell must leave four of the six inner met1 tracks to the router, and
+# licon.9 is checked here because neither sign-off deck judges poly contacts
+# against psdm
 cells: $(LEFS) $(INSTALLED)
 	$(PYTHON) -m cellgen.tracks --least 4 $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
+	$(PYTHON) -m cellgen.licon9 $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
 
 orders: $(ORDERS)
 

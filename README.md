@@ -60,6 +60,10 @@ which CI prints.
 script into build/, one Magic process a cell. It then prints, for each of
 these cells, which of the six inner met1 tracks are free and the area of met1
 between the rails (`cellgen/tracks.py`), and fails if a cell leaves fewer than
-four tracks free. `make orders` makes the transistor order of every schematic.
+four tracks free. It also checks licon.9, 0.11 um from every poly contact to
+psdm (`cellgen/licon9.py`), because the KLayout deck of the sign-off has no
+such rule and Magic's rules hold poly contacts only to p diffusion, not to the
+psdm that the template draws as mask hints. `make orders` makes the transistor
+order of every schematic.
 The committed LEF and order files are held to the rebuilt ones by the
 `[[rebuilt]]` entries of `signoff/ncl.toml`.

@@ -20,10 +20,15 @@ later part. The parts are named as follows in the tables.
    * - th22_1
      - th22_1 through layout and ``signoff run`` in CI, with the cell template
        and the z3 transistor order
-   * - li1 wiring (current)
+   * - li1 wiring
      - th22_1 redrawn with its wiring on li1, the net span objective of the
-       transistor order, the count of free met1 tracks over each cell, and
-       the LEF faults (lef_pin_shifted and obs_removed) on th22_1
+       transistor order and the count of free met1 tracks over each cell
+   * - template (current)
+     - gate contacts at several heights, split and doglegged gate columns,
+       poly runs under the rails, lifted gates and breaks in the cell
+       template, the break-column count and pinned slots of the transistor
+       order, the project's own licon.9 check, and the LEF faults
+       (lef_pin_shifted and obs_removed) on th22_1
    * - thxor0_1 and th24comp_1
      - both cells through layout and ``signoff run``
    * - Liberty
@@ -506,4 +511,176 @@ of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
        * Three free tracks for cells of twenty devices, as the kit's fa_1,
          xor3_1 and mux4_1 keep. That eases a figure of the plan and is not
          done here.
+
+       The plan has since given the template the freedoms of the kit's
+       complex cells (next section, case 27). The two cells are planned and
+       drawn on it in later parts.
      - plan:cell:thxor0_1 and plan:cell:th24comp_1 on the pending list.
+
+Cases from the review of the four-input cells
+---------------------------------------------
+
+These cases come from the plan's design review (Design review of the plan,
+section Later cases, from the review of the four-input cells), where they
+carry the numbers given here. They were found by a wiring study of thxor0_1
+and th24comp_1 and by a review of the template change that followed. The
+last two rows were found while the template was built. Every run named in the
+covering column is part of ``make test`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 19
+     - When misaligned columns were ranked after the cut and the breaks, z3
+       gave th24comp_1 an order whose slot 7 gates C in the n row and B in
+       the p row, and ``stdcell::read_order`` refused it, because the
+       template drew one gate net a column.
+     - high
+     - The template now draws such a slot as a split column, cut or
+       doglegged in the channel. The order model allows a misaligned column
+       only where the template can draw it (case 29).
+     - * ``tests/test_template.py`` reads every committed order and the test
+         cell's, and draws each split column.
+       * The test cell splits three columns and joins two of them with a
+         dogleg, clean in Magic's DRC, and its extraction keeps every gate
+         net apart as its order does.
+   * - 21
+     - A break costs a gate pitch of about a micron (licon.11, licon.5c,
+       difftap.3), yet z3 counted breaks row by row, so thxor0_1 got one n
+       and three p breaks over three columns where two columns serve. The
+       template had one x a node, so a break would have shorted its two
+       nets.
+     - medium
+     - The order model minimises the columns with a break in either row
+       first. The template draws a break as a pair of node positions with
+       their diffusion 0.27 apart, a contact on each side, and refuses a
+       break drawn as shared diffusion or the reverse.
+     - * The test cell breaks its n row at node 7, at a gate pitch of 0.94,
+         clean in Magic's DRC, and its extraction keeps the two sides apart.
+         It was not compared with netgen.
+       * Refused cases: a 0.265 um gap, a break drawn as one node, a shared
+         node drawn as a break, a contact that names no side.
+       * A row worked by hand in ``tests/test_order.py`` where counting
+         break columns changes the order.
+   * - 26
+     - li1 at the height of the rails looked like two more wiring rows. A
+       scratch cell that drew its li1 rail only over its supply contacts
+       passed drc and side-by-side abutment, but extracted under two kit
+       inv_1 in the neighbouring row its signal came out as VGND, because
+       the kit's li1 rail reaches 0.085 um into the cell.
+     - high
+     - The li1 rails stay unbroken over the full width, as in every
+       single-height kit cell, and that lever is dropped.
+     - * ``stdcell::begin`` draws both li1 rails over the full width.
+       * ``tests/test_template.py`` holds the test cell's li1 rails to the
+         full width.
+       * The extraction of the scratch pair is not in this repository.
+   * - 27
+     - The widest-cut objective did not predict the wiring. The kit's
+       complex cells that keep four met1 tracks free use split and doglegged
+       gate columns, contacts at six to nine heights under one npc box, poly
+       under the rails, li1 over diffusion and bare series nodes, and put at
+       most two of their busiest nets on met1.
+     - high
+     - The template draws gate contacts at several heights, split columns,
+       doglegs, poly runs under the rails, lifted gates and breaks. The
+       order model counts break columns, then breaks per row, then
+       misaligned columns, then span, and a cell may pin slots.
+     - * The test cell and its refused cases in ``tests/test_template.py``.
+       * Pinned slots in ``tests/test_order.py``.
+       * The wiring plans of thxor0_1 and th24comp_1 come with those cells.
+   * - 28
+     - A poly run under the VGND rail (y 0.105 to 0.255) overlaps the end cap
+       of every n gate it passes, whose end caps reach down to 0.105. A run
+       under VPWR that went up to 2.62 would come 0.205 from the kit's poly
+       in a mirrored row.
+     - high
+     - Runs lie at 0.105 to 0.255 and 2.465 to 2.615 and pass only nodes,
+       breaks, gates of their own net and lifted gates. The diffusion beside
+       a run moves 0.075 off it. A lifted gate keeps 0.21 of poly to the
+       run, which puts an nfet at 0.595 and a pfet's top at 2.125, and the
+       npc band is cut over a lifted nfet.
+     - * The test cell's VGND run passes a lifted gate and its VPWR run
+         joins two split columns, clean in Magic's DRC.
+       * Refused cases: a run past a gate that is not lifted, a run between
+         gates of two nets.
+   * - 29
+     - A split column over a 1.0 um pfet cannot hold two gate contacts.
+       Between a 0.42 um nfet (top 0.655) and a 1.0 um pfet (bottom 1.485)
+       the contact window is 0.845 to 1.25, against 0.65 for two stacked
+       contacts. The order model had put two splits over 1.0 um pfets.
+     - high
+     - A split needs 1.075 um of channel, so its two widths add up to
+       1.175 at most: a 0.755 um pfet beside a 0.42 um nfet fits, 0.76 does
+       not. The plan's "about 0.69" takes the 0.08 poly enclosure along y,
+       and the template puts it along x (licon.8a). The template and the
+       order model hold the same rule.
+     - * ``tests/test_template.py``: splits of 0.42 and 0.755, 0.42 and
+         0.76, 0.42 and 1.0, 0.65 and 0.525, 0.65 and 0.53.
+       * ``tests/test_order.py``: a split over a 1.0 um pfet is refused, in
+         the model and through pinned slots.
+   * - 30
+     - Counting break columns alone made a second break on the same line
+       free, and for the shared form of thxor0_1 the tie-break then split
+       r3, a bare node of the reset stack, into two contacts joined by li1
+       across four columns.
+     - medium
+     - After break columns, the model minimises the breaks of each row,
+       and never breaks an internal node shared by exactly two devices.
+     - ``tests/test_order.py``: a case where the rule moves the break, and
+       one where it leaves no placement, which fails naming the net.
+   * - 31
+     - licon.9 (a poly contact 0.11 from psdm) is judged by neither deck of
+       the sign-off. The KLayout deck that ``signoff`` runs has no licon.9
+       rule (the kit's other deck says "rule licon.9 not coded"), and Magic
+       checks poly contact to p diffusion only, so a high contact left under
+       the psdm band passes drc. The band's contact at a centre of 1.165 is
+       0.105 from psdm, and a high contact on the outermost gate (x 0.475)
+       would leave the psdm kept along the edge 0.28 wide against psdm.1's
+       0.38.
+     - medium
+     - The pending row plan:tool:licon.9, and the project's own check of
+       every poly contact against psdm on each cell's GDS, run by ``make
+       cells``. Band contacts sit at a centre of 1.16 or lower, and high
+       contacts 0.575 or more from a side edge.
+     - * ``tests/test_licon9.py``: 0.110 passes and 0.105 fails along y, along
+         x and at a corner, a contact under or touching psdm fails, and a
+         missing GDS, cell, psdm or poly contact fails.
+       * The test cell passes it, and fails it when the psdm band is left
+         over its high contacts.
+       * Refused case: a high contact at x 0.475.
+   * - 32
+     - Contacts "up to about 1.80 um" do not fit a 0.42 um pfet, whose bottom
+       at 2.065 caps the centre at 1.745. Raising the whole npc band breaks
+       npc.4 at every 1.0 um pfet.
+     - low
+     - High contacts go up to a centre of 1.745 beside a 0.42 um pfet. npc
+       rises over the high contacts only and keeps 0.09 from every gate.
+     - The test cell's contact at 1.745 is clean, and one at 1.75 is
+       refused.
+   * - new
+     - A lifted 0.42 um nfet ends at 1.015, 0.29 from the nwell at 1.305,
+       where diff/tap.9 asks 0.34. Magic's DRC reported it on the first draw
+       of the test cell. The kit's dlclkp_1 lifts a narrower nfet.
+     - medium
+     - Over a lifted nfet the template steps the nwell bottom up to 0.34
+       above its diffusion, at least 1.27 wide (nwell.2a), clear of both
+       side edges and keeping 0.18 of nwell over the p diffusion under it.
+     - The test cell's lifted gate, clean in Magic's DRC.
+   * - new
+     - Magic bridges the npc of neighbouring poly contacts by itself. With
+       npc raised over high contacts at two heights side by side, the
+       raised hints stepped by 0.01 um beside such a bridge and left a notch
+       0.265 wide, which the KLayout deck flagged as npc.2.
+     - low
+     - Rises of npc closer than npc.2 are joined into one as tall as the
+       tallest.
+     - The test cell passed ``signoff run --only drc`` after the change, in
+       a separate configuration run once while the template was written.
+       That run is not part of CI.

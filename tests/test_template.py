@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -237,3 +238,43 @@ def test_every_committed_order_is_read_and_its_splits_drawn(tmp_path):
     for path in orders:
         assert f"read {path.name}: splits" in output, output
     assert "read freedoms.order: splits 3 4 5" in output
+
+
+def licon9(gds):
+    return subprocess.run(
+        [sys.executable, "-m", "cellgen.licon9", "--gds", str(gds), "freedoms"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+def test_raised_psdm_keeps_licon9_from_every_high_contact(tmp_path):
+    output = draw(tmp_path, drc=False)
+    assert "refused:" not in output, output
+    proc = licon9(tmp_path / "build" / "gds" / "freedoms.gds")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "freedoms: 8 poly contacts, least distance to psdm 0.110 um at (1.475, 1.290)" in proc.stdout
+
+
+def test_psdm_band_left_over_high_contacts_fails_licon9(tmp_path):
+    # the band kept whole over the cell, as a template without the rise
+    # would write it
+    band = "proc stdcell::psdm_hints {} { return \"0 271 [stdcell::iu $::stdcell::width] 582\" }"
+    output = draw(tmp_path, [("stdcell::supplies 1", f"stdcell::supplies 1\n{band}")], drc=False)
+    assert "refused:" not in output, output
+    proc = licon9(tmp_path / "build" / "gds" / "freedoms.gds")
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    assert "licon.9" in proc.stdout
+
+
+def test_li1_rails_run_the_full_width(tmp_path):
+    import klayout.db as db
+
+    output = draw(tmp_path, drc=False)
+    assert "refused:" not in output, output
+    layout = db.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / "freedoms.gds"))
+    cell = layout.cell("freedoms")
+    li1 = db.Region(cell.begin_shapes_rec(layout.layer(67, 20))).merged()
+    for centre in (0, 2720):
+        rail = db.Region(db.Box(0, centre - 85, 5060, centre + 85))
+        assert (rail - li1).is_empty(), f"li1 rail at y {centre / 1000} is broken"

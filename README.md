@@ -54,7 +54,7 @@ which CI prints.
 | signoff/ | sign-off configuration, locked limits, pending list |
 | spec/ | locked site and QA limits |
 | tests/ | pytest; tests/cases/ holds our own fixtures, and tests/cases/faults/ the faults that sign-off plants |
-| doc/ | design review, cell notes, QA kit reference |
+| doc/ | design review, cell template reference, cell notes, QA kit reference |
 
 `make cells` writes the .mag, GDS and LEF of each cell that has a layout
 script into build/, one Magic process a cell. It then prints, for each of

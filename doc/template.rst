@@ -126,7 +126,9 @@ joined at the lower of the two heights. npc rises over a high contact to 0.10
 around its cut. Rises closer than npc.2 are joined into one as tall as the
 tallest, because Magic bridges the npc of neighbouring contacts by itself.
 npc is then held 0.09 away from every gate (npc.4), and a piece of it that is
-too small for npc.1 and stands alone is dropped.
+too small for npc.1 and stands alone is dropped. The .mag that Magic 8.3
+saves lists the MASKHINTS properties without their values. The GDS carries
+the hints, and every check reads the GDS.
 
 Split columns and doglegs
 -------------------------

@@ -791,6 +791,25 @@ proc stdcell::covers {x1 x2 a1 a2} {
     return [expr {$a1 <= $x1 && $x2 <= $a2}]
 }
 
+# level of each interval: the highest of base and the boxes {x1 x2 level}
+# that cover it
+
+proc stdcell::skyline {spans base boxes} {
+    set levels {}
+    foreach span $spans {
+        lassign $span x1 x2
+        set level $base
+        foreach box $boxes {
+            lassign $box b1 b2 top
+            if {[covers $x1 $x2 $b1 $b2]} {
+                set level [expr {max($level, $top)}]
+            }
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
 # raise every interval narrower than least that sits below both neighbours
 # to the lower of them; values is one level per interval
 
@@ -855,20 +874,8 @@ proc stdcell::psdm_hints {} {
         lappend edges [lindex $notch 0] [lindex $notch 1]
     }
     set spans [intervals $edges]
-    set bottoms {}
-    set tops {}
-    foreach span $spans {
-        lassign $span x1 x2
-        set bottom $band_bottom
-        foreach notch $notches {
-            lassign $notch n1 n2 top
-            if {[covers $x1 $x2 $n1 $n2]} {
-                set bottom [expr {max($bottom, $top)}]
-            }
-        }
-        lappend bottoms $bottom
-        lappend tops $band_top
-    }
+    set bottoms [skyline $spans $band_bottom $notches]
+    set tops [lrepeat [llength $spans] $band_top]
 
     # psdm left narrower than psdm.1 between two raised spans goes up with them
     set bottoms [fill_narrow $spans $bottoms [iu $psdm_width]]
@@ -924,18 +931,7 @@ proc stdcell::npc_hints {} {
     set edges [lmap x $edges {expr {min(max($x, 0), $w)}}]
     set spans [intervals $edges]
     set bottoms {}
-    set tops {}
-    foreach span $spans {
-        lassign $span x1 x2
-        set top $band_top
-        foreach rise $rises {
-            lassign $rise r1 r2 rise_top
-            if {[covers $x1 $x2 $r1 $r2]} {
-                set top [expr {max($top, $rise_top)}]
-            }
-        }
-        lappend tops $top
-    }
+    set tops [skyline $spans $band_top $rises]
 
     # npc.4: n gates push the bottom up, p gates the top down
     set index 0

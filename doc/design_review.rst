@@ -681,6 +681,6 @@ covering column is part of ``make test`` unless it says otherwise.
      - low
      - Rises of npc closer than npc.2 are joined into one as tall as the
        tallest.
-     - The test cell passed ``signoff run --only drc`` after the change, in
-       a separate configuration run once while the template was written.
-       That run is not part of CI.
+     - The test cell passed ``signoff run --only drc,abutment`` after the
+       change, in a separate configuration run once while the template was
+       written. That run is not part of CI.

@@ -195,6 +195,7 @@ two split columns, a dogleg, and a break in the n row.
 the licon.9 check, extracts it with Magic and holds every gate and diffusion
 net to the order, and draws one step past each limit above, which the
 template must refuse with the slot named. The same cell passed ``signoff run
---only drc``, the kit's KLayout deck and Magic's full rules, in a separate
-configuration run once while the template was written. That run is not part
+--only drc,abutment`` (the kit's KLayout deck, Magic's full rules, and 15
+side-by-side junctions with itself and the kit's cells) in a separate
+configuration, run once while the template was written. That run is not part
 of CI.

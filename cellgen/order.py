@@ -30,9 +30,22 @@ MIN_WIDTH = Fraction("0.42")
 # nets the rails carry, left out of the span
 SUPPLIES = frozenset({"VPWR", "VGND"})
 
+# diffusion edges of the template, um
+NDIFF_BOTTOM = Fraction("0.235")
+PDIFF_TOP = Fraction("2.485")
+# two poly contacts stacked in one column: cut, poly enclosure, poly spacing (licon.1, licon.8, poly.2)
+TWO_GATE_CONTACTS = 2 * (Fraction("0.17") + Fraction("0.05")) + Fraction("0.21")
+# poly contact to n diffusion (licon.14, npc.4) and to p diffusion through psdm (licon.9, psd.5a)
+CONTACT_TO_NDIFF = Fraction("0.19")
+CONTACT_TO_PDIFF = Fraction("0.11") + Fraction("0.125")
+# A misaligned column needs one gate contact for each row between the two
+# diffusions, so the n and p fingers of that slot may take up no more than this.
+SPLIT_WIDTH_MAX = PDIFF_TOP - NDIFF_BOTTOM - CONTACT_TO_NDIFF - TWO_GATE_CONTACTS - CONTACT_TO_PDIFF
+
 # The budget is a z3 resource count for the whole run, so the result does not
-# depend on machine speed. With z3-solver 5.5.0.0 and the span objective th22_1
-# used 0.26 M and synthetic24 9.4 M, most of it in the span descent.
+# depend on machine speed. With z3-solver 5.5.0.0 and the break column
+# objective th22_1 used 0.36 M and synthetic24 12.6 M, most of it in the span
+# descent.
 DEFAULT_RLIMIT = 100_000_000
 # z3 takes rlimit as an unsigned 32-bit value
 RLIMIT_MAX = 2**32 - 1
@@ -318,13 +331,65 @@ class Placed:
 
 
 @dataclass(frozen=True)
+class Pin:
+    finger: str
+    slot: int
+    where: str  # file:line
+
+
+@dataclass(frozen=True)
 class Placement:
     rows: dict[str, list[Placed]]
+    break_columns: int
     breaks: dict[str, int]
     misaligned: int
     spans: dict[str, int]
+    pins: tuple[Pin, ...]
     rlimit: int
     used: int
+
+
+def read_slots(path: str | os.PathLike, fingers) -> tuple[Pin, ...]:
+    path = str(path)
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise OrderError(f"{path}: cannot read the slots file: {reason}") from None
+    by_name = {f.name: f for f in fingers}
+    folded: dict[str, list[str]] = {}
+    for f in fingers:
+        if f.index >= 0:
+            folded.setdefault(f.device, []).append(f.name)
+    sizes = Counter(f.row for f in fingers)
+    pinned: dict[str, Pin] = {}
+    taken: dict[tuple[str, int], Pin] = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        where = f"{path}:{number}"
+        fields = raw.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2 or not re.fullmatch(r"\d+", fields[1]):
+            raise OrderError(f"{where}: expected 'DEVICE SLOT' with a slot number from 0, got: {raw.strip()}")
+        name, slot = fields[0], int(fields[1])
+        if name not in by_name:
+            if name in folded:
+                raise OrderError(
+                    f"{where}: {name} is folded into {', '.join(folded[name])}; pin the fingers one by one"
+                )
+            raise OrderError(f"{where}: no device or finger {name} in the schematic")
+        row = by_name[name].row
+        if slot >= sizes[row]:
+            raise OrderError(f"{where}: {name}: slot {slot} is outside row {row} (slots 0 to {sizes[row] - 1})")
+        if name in pinned:
+            raise OrderError(f"{where}: {name} is already pinned at {pinned[name].where}")
+        if (row, slot) in taken:
+            other = taken[row, slot]
+            raise OrderError(f"{where}: slot {slot} of row {row} is already taken by {other.finger} at {other.where}")
+        pin = Pin(name, slot, where)
+        pinned[name] = taken[row, slot] = pin
+    return tuple(taken[key] for key in sorted(taken, key=lambda key: (ROWS.index(key[0]), key[1])))
 
 
 def z3_version() -> str:
@@ -361,6 +426,41 @@ def count_breaks(row) -> int:
 
 def count_misaligned(n_row, p_row) -> int:
     return sum(a.finger.gate != b.finger.gate for a, b in zip(n_row, p_row))
+
+
+# a node is a break column when either row breaks there; past the shorter row
+# each break of the longer row is a column of its own
+def count_break_columns(rows) -> int:
+    nodes = max((len(placed) for placed in rows.values()), default=0) - 1
+    return sum(
+        any(k + 1 < len(placed) and placed[k].right != placed[k + 1].left for placed in rows.values())
+        for k in range(max(nodes, 0))
+    )
+
+
+def split_fits(n_width: Fraction, p_width: Fraction) -> bool:
+    return n_width + p_width <= SPLIT_WIDTH_MAX
+
+
+def paired_nets(fingers, ports) -> dict[str, list[str]]:
+    """Internal nets with exactly two diffusion terminals in a row, on two fingers.
+
+    Such a net is a bare series node. Split, it needs a diffusion break and a
+    wire of its own, so the model keeps it on the node the two devices share.
+    """
+    outside = set(ports) | SUPPLIES
+    found: dict[str, list[str]] = {}
+    for row in ROWS:
+        terminals: dict[str, list[str]] = {}
+        for f in fingers:
+            if f.row == row:
+                for net in (f.drain, f.source):
+                    terminals.setdefault(net, []).append(f.name)
+        found[row] = sorted(
+            net for net, owners in terminals.items()
+            if net not in outside and len(owners) == 2 and owners[0] != owners[1]
+        )
+    return found
 
 
 class _Run:
@@ -408,6 +508,9 @@ class _Run:
         self.solver.add(self.z3.Not(literal))
         return False
 
+    def core(self) -> set[str]:
+        return {str(term) for term in self.solver.unsat_core()}
+
     def value(self, term) -> bool:
         return self.z3.is_true(self.model.eval(term, model_completion=True))
 
@@ -434,7 +537,7 @@ class _Run:
         return best
 
 
-def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
+def place(fingers, ports, rlimit: int = DEFAULT_RLIMIT, pins=()) -> Placement:
     if not 0 < rlimit <= RLIMIT_MAX:
         raise OrderError(f"rlimit must be between 1 and {RLIMIT_MAX}")
     try:
@@ -453,6 +556,11 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
     ctx, solver = run.ctx, run.solver
     order = sorted(fingers, key=lambda f: f.key)
     rows = {row: [f for f in order if f.row == row] for row in ROWS}
+    fixed = {pin.finger for pin in pins}
+    row_of = {f.name: f.row for f in order}
+    for pin in pins:
+        if pin.finger not in row_of or not 0 <= pin.slot < len(rows[row_of[pin.finger]]):
+            raise OrderError(f"{pin.where}: {pin.finger} {pin.slot} is no slot of this cell (internal error)")
     # one Bool per slot of the row, and the orientation
     slot = {}
     flip = {}
@@ -468,9 +576,11 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
 
         # Gates with the same gate net and diffusion nets are held in name order.
         # The tie-break puts them so anyway, and the solver is spared the swaps.
+        # A pinned gate cannot swap, so it stays out of this.
         classes: dict[tuple, list[Finger]] = {}
         for f in members:
-            classes.setdefault((f.gate, frozenset((f.drain, f.source))), []).append(f)
+            if f.name not in fixed:
+                classes.setdefault((f.gate, frozenset((f.drain, f.source))), []).append(f)
         for same in classes.values():
             for a, b in zip(same, same[1:]):
                 for s in range(size):
@@ -506,6 +616,13 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
             shared = z3.Or([z3.And(right[row, s, net], left[row, s + 1, net]) for net in nets], ctx)
             breaks[row].append(_defined(z3, ctx, solver, f"break:{row}:{s}", [z3.Not(shared)]))
 
+    # break columns, shared up to the shorter row
+    nodes = max(len(members) for members in rows.values()) - 1
+    columns_broken = [
+        _defined(z3, ctx, solver, f"column:{k}", [breaks[row][k] for row in ROWS if k < len(breaks[row])])
+        for k in range(max(nodes, 0))
+    ]
+
     # gate columns, up to the shorter row
     columns = min(len(rows["n"]), len(rows["p"]))
     common = sorted({f.gate for f in rows["n"]} & {f.gate for f in rows["p"]})
@@ -517,16 +634,77 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
         else:
             misaligned.append(_defined(z3, ctx, solver, f"misaligned:{s}", [z3.Not(aligned)]))
 
-    # Breaks are minimised row by row. The rows do not interact there, and a bound
-    # for each row prunes more than one on the sum.
+    # Each hard rule sits behind its own literal, so that an unsolvable cell
+    # can be reported by net, slot and pin.
+    labels = {}
+
+    def rule(label, constraint):
+        literal = run.fresh()
+        solver.add(z3.Implies(literal, constraint))
+        labels[str(literal)] = label
+        return literal
+
+    # paired nets on a shared node
+    paired = paired_nets(fingers, ports)
+    keep = []
+    for row in ROWS:
+        for net in paired[row]:
+            shared = [z3.And(right[row, s, net], left[row, s + 1, net]) for s in range(len(rows[row]) - 1)]
+            keep.append(rule(("net", (row, net)), z3.Or(shared, ctx)))
+
+    # split columns only where two gate contacts fit
+    room = []
+    widths = {row: sorted({f.width for f in rows[row]}) for row in ROWS}
+    crowded = [(wn, wp) for wn in widths["n"] for wp in widths["p"] if not split_fits(wn, wp)]
+    for s in range(columns if crowded else 0):
+        width_at = {
+            (row, w): z3.Or([slot[f.name][s] for f in rows[row] if f.width == w], ctx)
+            for row in ROWS
+            for w in widths[row]
+        }
+        pairs = [z3.And(width_at["n", wn], width_at["p", wp]) for wn, wp in crowded]
+        room.append(rule(("slot", s), z3.Implies(misaligned[s], z3.Not(z3.Or(pairs, ctx)))))
+
+    held = [rule(("pin", pin), slot[pin.finger][pin.slot]) for pin in pins]
+
+    # The rules are checked one group at a time, pins last, so that a failure
+    # names the group that added it.
+    if not run.check(*keep):
+        raise OrderError(
+            f"no placement keeps {_nets(_blamed(run, labels, 'net'))} on shared nodes; an internal net of "
+            "exactly two devices in a row must be the node between them"
+        )
+    crowding = (
+        f"whose n and p fingers are together wider than {format_um(SPLIT_WIDTH_MAX)} um and leave no room "
+        "for two gate contacts"
+    )
+    if not run.check(*keep, *room):
+        slots = _slots(_blamed(run, labels, "slot"))
+        raise OrderError(f"every placement has a misaligned column at {slots} {crowding}")
+    if held and not run.check(*keep, *room, *held):
+        if not run.check(*keep, *held):
+            reason = f"{_nets(_blamed(run, labels, 'net'))} cannot all stay on shared nodes"
+        else:
+            run.check(*keep, *room, *held)
+            slots = _slots(_blamed(run, labels, "slot"))
+            reason = f"a misaligned column falls at {slots} {crowding}"
+        culprits = ", ".join(f"{pin.finger} {pin.slot} ({pin.where})" for pin in _blamed(run, labels, "pin"))
+        raise OrderError(f"the pinned slots {culprits} leave no placement: with them {reason}")
+    for literal in keep + room + held:
+        solver.add(literal)
+
+    # Break columns first, since a break costs the same pitch in one row or in
+    # both. Breaks of each row come next, or a second break under the first
+    # would be free.
+    run.minimise(columns_broken, max(min_breaks(members) for members in rows.values()))
     for row in ROWS:
         run.minimise(breaks[row], min_breaks(rows[row]))
     run.minimise(misaligned, min_misaligned(rows["n"], rows["p"]))
 
     # Rows of equal length mirror into a placement with the same breaks,
     # alignment and span, so the first device by name can be held to the left
-    # half. The tie-break below would put it there anyway.
-    if order and len(rows["n"]) == len(rows["p"]):
+    # half. The tie-break below would put it there anyway. Pins do not mirror.
+    if order and not pins and len(rows["n"]) == len(rows["p"]):
         first = order[0]
         solver.add(z3.Or(slot[first.name][: (len(rows[first.row]) + 1) // 2], ctx))
 
@@ -535,6 +713,8 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
 
     # tie-break, lowest slots then unflipped
     for f in order:
+        if f.name in fixed:
+            continue
         at = next(s for s, x in enumerate(slot[f.name]) if run.value(x))
         while at > 0 and run.check_with(z3.Or(slot[f.name][:at], ctx)):
             at = next(s for s, x in enumerate(slot[f.name]) if run.value(x))
@@ -554,12 +734,23 @@ def place(fingers, rlimit: int = DEFAULT_RLIMIT) -> Placement:
         placed[row] = [by_slot[s] for s in range(len(members))]
     counts = {row: count_breaks(placed[row]) for row in ROWS}
     spans = net_spans(placed)
-    result = Placement(placed, counts, count_misaligned(placed["n"], placed["p"]), spans, rlimit, run.used())
+    result = Placement(
+        placed,
+        count_break_columns(placed),
+        counts,
+        count_misaligned(placed["n"], placed["p"]),
+        spans,
+        tuple(pins),
+        rlimit,
+        run.used(),
+    )
 
     # read-back check against the model
     want_breaks = run.count([b for row in ROWS for b in breaks[row]])
     if (
-        sum(counts.values()) != want_breaks
+        result.break_columns != run.count(columns_broken)
+        or sum(counts.values()) != want_breaks
+        or any(placed[row_of[pin.finger]][pin.slot].finger.name != pin.finger for pin in pins)
         or result.misaligned != run.count(misaligned)
         or sum(spans.values()) != run.count(steps)
     ):
@@ -593,6 +784,26 @@ def _span_steps(z3, ctx, solver, left, right, gate):
     return steps
 
 
+# labels of one kind in the last unsat core, in the order they were made
+def _blamed(run, labels, kind):
+    core = run.core()
+    return [label for literal, (k, label) in labels.items() if k == kind and literal in core]
+
+
+# "net sn of row n" or "nets a, b of row n and net m of row p"
+def _nets(blamed) -> str:
+    parts = []
+    for row in ROWS:
+        nets = [net for at, net in blamed if at == row]
+        if nets:
+            parts.append(f"net{'s' if len(nets) > 1 else ''} {', '.join(nets)} of row {row}")
+    return " and ".join(parts)
+
+
+def _slots(blamed) -> str:
+    return f"slot {blamed[0]}" if len(blamed) == 1 else f"one of slots {', '.join(map(str, blamed))}"
+
+
 # named Bool for a disjunction, False when empty
 def _defined(z3, ctx, solver, name, disjuncts):
     var = z3.Bool(name, ctx)
@@ -604,9 +815,11 @@ def render(cdl_name: str, placement: Placement) -> str:
     lines = [
         f"# generated by cellgen/order.py from {cdl_name}; edit the schematic and run it again",
         f"# z3-solver {z3_version()}, rlimit {placement.rlimit}, used {placement.used}",
-        f"# breaks n {placement.breaks['n']} p {placement.breaks['p']}, misaligned columns {placement.misaligned}",
+        f"# break columns {placement.break_columns}, breaks n {placement.breaks['n']} p {placement.breaks['p']}, "
+        f"misaligned columns {placement.misaligned}",
         f"# net span {sum(placement.spans.values())} half columns: "
         + " ".join(f"{net} {span}" for net, span in placement.spans.items()),
+        "# pinned slots: " + (", ".join(f"{pin.finger} {pin.slot}" for pin in placement.pins) or "none"),
         "# row slot device gate left right width",
     ]
     for row in ROWS:
@@ -616,9 +829,11 @@ def render(cdl_name: str, placement: Placement) -> str:
     return "\n".join(lines) + "\n"
 
 
-def generate(cdl: str | os.PathLike, rlimit: int = DEFAULT_RLIMIT) -> str:
+def generate(cdl: str | os.PathLike, rlimit: int = DEFAULT_RLIMIT, slots: str | os.PathLike | None = None) -> str:
     subckt = parse_cdl(cdl)
-    return render(Path(cdl).name, place(fold(subckt.devices), rlimit))
+    fingers = fold(subckt.devices)
+    pins = read_slots(slots, fingers) if slots is not None else ()
+    return render(Path(cdl).name, place(fingers, subckt.pins, rlimit, pins))
 
 
 def write_atomic(path: str | os.PathLike, text: str) -> None:
@@ -644,21 +859,27 @@ def main(argv=None) -> int:
         epilog=(
             "The n row takes sky130_fd_pr__nfet_01v8 and the p row takes sky130_fd_pr__pfet_01v8 and "
             "sky130_fd_pr__pfet_01v8_hvt. Devices wider than their half row (0.65 um n, 1.00 um p) are folded "
-            "into equal fingers. Each row is ordered for the fewest diffusion breaks, then the fewest misaligned "
-            "gate columns, then the least span of the nets other than VPWR and VGND (the wiring li1 must "
-            "carry), and ties are broken by device name, so a schematic always gives the same order. "
+            "into equal fingers. The rows are ordered for the fewest columns with a diffusion break in either "
+            "row, then the fewest breaks in each row, then the fewest misaligned gate columns, then the least "
+            "span of the nets other than VPWR and VGND (the wiring li1 must carry), and ties are broken by "
+            "device name, so a schematic always gives the same order. An internal net of exactly two devices "
+            "in a row never breaks, and a column may only be misaligned where its n and p fingers are together "
+            f"at most {format_um(SPLIT_WIDTH_MAX)} um wide, which leaves room for two gate contacts. "
+            "A slots file pins devices or fingers (XRSTA.f0) to slots, one 'DEVICE SLOT' a line, # starts "
+            "a comment. "
             "The run stops on the z3 resource count, not on time, and writes nothing unless it finished. "
             "It refuses to run with a z3-solver other than the one pinned in pyproject.toml."
         ),
     )
     parser.add_argument("cdl", help="the cell's hand-written CDL")
     parser.add_argument("-o", "--output", required=True, help="the .order file to write")
+    parser.add_argument("--slots", help="the cell's pinned slots, one 'DEVICE SLOT' a line")
     parser.add_argument(
         "--rlimit", type=int, default=DEFAULT_RLIMIT, help=f"z3 resource budget for the run (default {DEFAULT_RLIMIT})"
     )
     args = parser.parse_args(argv)
     try:
-        text = generate(args.cdl, args.rlimit)
+        text = generate(args.cdl, args.rlimit, args.slots)
         try:
             write_atomic(args.output, text)
         except OSError as error:

@@ -46,9 +46,14 @@ build/lef/%.lef: cells/*/%.tcl cells/*/%.order cellgen/magic/stdcell.tcl
 	@test -s build/gds/$*.gds || { tail -20 build/run/$*/magic.log; echo "$*: Magic wrote no GDS"; exit 1; }
 	@test -s $@ || { tail -20 build/run/$*/magic.log; echo "$*: Magic wrote no LEF"; exit 1; }
 
-build/order/%.order: cells/*/%.cdl cellgen/order.py $(INSTALLED)
+# A cell's slots file is optional, so it is looked up once the stem is known.
+# The cell's folder is a prerequisite as well, so that removing the file also
+# rebuilds the order.
+.SECONDEXPANSION:
+build/order/%.order: cells/*/%.cdl $$(wildcard cells/*/$$*.slots) $$(dir $$(wildcard cells/*/$$*.cdl)) \
+		cellgen/order.py $(INSTALLED)
 	@mkdir -p build/order
-	$(PYTHON) -m cellgen.order $< -o $@
+	$(PYTHON) -m cellgen.order $< -o $@ $(addprefix --slots ,$(wildcard $(<:.cdl=.slots)))
 
 signoff: cells orders
 	signoff run signoff/ncl.toml

@@ -47,7 +47,7 @@ which CI prints.
 
 | folder | holds |
 |---|---|
-| cells/CELL/ | CDL schematic, transistor order, Magic Tcl layout, LEF (a cell not drawn yet has only its schematic and order) |
+| cells/CELL/ | CDL schematic, transistor order and its optional pinned slots, Magic Tcl layout, LEF (a cell not drawn yet has only its schematic and order) |
 | cells/functions.toml | the logic of every cell |
 | cellgen/ | z3 transistor order, the Magic cell template, cell functions and their arcs, ngspice decks and runs, the sizing sweep |
 | igneous_lint/ | the QA kit |
@@ -61,5 +61,13 @@ script into build/, one Magic process a cell. It then prints, for each of
 these cells, which of the six inner met1 tracks are free and the area of met1
 between the rails (`cellgen/tracks.py`), and fails if a cell leaves fewer than
 four tracks free. `make orders` makes the transistor order of every schematic.
+The order has the fewest columns with a diffusion break in either row, then
+the fewest breaks in each row, then the fewest misaligned gate columns, then
+the least span of the nets other than VPWR and VGND, and ties are broken by
+device name. An internal net (not a port, VPWR or VGND) of exactly two
+devices in a row is always the node between them, and a column is only
+misaligned where its n and p fingers leave room for two gate contacts. A cell
+can pin devices or fingers to slots in an optional `cells/CELL/CELL.slots`
+file, one `DEVICE SLOT` a line.
 The committed LEF and order files are held to the rebuilt ones by the
 `[[rebuilt]]` entries of `signoff/ncl.toml`.

@@ -546,7 +546,8 @@ covering column is part of ``make test`` unless it says otherwise.
        doglegged in the channel. The order model allows a misaligned column
        only where the template can draw it (case 29).
      - * ``tests/test_template.py`` reads every committed order and the test
-         cell's, and draws each split column.
+         cell's, and the orders in which the model splits two columns, and
+         draws each split column.
        * The test cell splits three columns and joins two of them with a
          dogleg, clean in Magic's DRC, and its extraction keeps every gate
          net apart as its order does.
@@ -567,7 +568,8 @@ covering column is part of ``make test`` unless it says otherwise.
        * Refused cases: a 0.265 um gap, a break drawn as one node, a shared
          node drawn as a break, a contact that names no side.
        * A row worked by hand in ``tests/test_order.py`` where counting
-         break columns changes the order.
+         break columns puts the breaks of both rows in one column
+         (``break_columns.cdl``).
    * - 26
      - li1 at the height of the rails looked like two more wiring rows. A
        scratch cell that drew its li1 rail only over its supply contacts
@@ -623,8 +625,9 @@ covering column is part of ``make test`` unless it says otherwise.
        order model hold the same rule.
      - * ``tests/test_template.py``: splits of 0.42 and 0.755, 0.42 and
          0.76, 0.42 and 1.0, 0.65 and 0.525, 0.65 and 0.53.
-       * ``tests/test_order.py``: a split over a 1.0 um pfet is refused, in
-         the model and through pinned slots.
+       * ``tests/test_order.py``: the same limits in the model, a cell whose
+         only placement splits over a 1.0 um pfet fails, and pinned slots
+         that force such a split fail.
    * - 30
      - Counting break columns alone made a second break on the same line
        free, and for the shared form of thxor0_1 the tie-break then split
@@ -633,8 +636,10 @@ covering column is part of ``make test`` unless it says otherwise.
      - medium
      - After break columns, the model minimises the breaks of each row,
        and never breaks an internal node shared by exactly two devices.
-     - ``tests/test_order.py``: a case where the rule moves the break, and
-       one where it leaves no placement, which fails naming the net.
+     - ``tests/test_order.py``: a loop whose p row the alignment would cut
+       at a net of two devices and the rule cuts at VPWR
+       (``pair_ring.cdl``), and three such nets in a loop, which leave no
+       placement and fail naming the nets (``loop3.cdl``).
    * - 31
      - licon.9 (a poly contact 0.11 from psdm) is judged by neither deck of
        the sign-off. The KLayout deck that ``signoff`` runs has no licon.9

@@ -2,9 +2,12 @@ import os
 import re
 import subprocess
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
+
+from cellgen import order
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "cellgen" / "magic" / "stdcell.tcl"
@@ -223,13 +226,29 @@ def read_orders(folder, paths):
      ("0.65", "0.525", True), ("0.65", "0.53", False)],
 )
 def test_split_needs_room_for_two_contacts(tmp_path, nfet, pfet, fits):
-    order = tmp_path / "split.order"
-    order.write_text(split_order(nfet, pfet))
-    output = read_orders(tmp_path, [order])
+    # the order model holds the same rule
+    assert order.split_fits(Fraction(nfet), Fraction(pfet)) is fits
+    path = tmp_path / "split.order"
+    path.write_text(split_order(nfet, pfet))
+    output = read_orders(tmp_path, [path])
     if fits:
         assert "read split.order: splits 1" in output, output
     else:
         assert "refused split.order" in output and "slot 1 gates B (n) and C (p)" in output, output
+
+
+@pytest.mark.parametrize("width", ["0.42", "0.755"])
+def test_the_order_model_splits_only_what_the_template_draws(tmp_path, width):
+    # split.cdl leaves two columns misaligned while its XPC fits a split
+    text = (ROOT / "tests" / "cases" / "order" / "split.cdl").read_text()
+    text = re.sub(r"(?m)^(XPC .* w=)1\.0 ", rf"\g<1>{width} ", text)
+    cdl = tmp_path / "split.cdl"
+    cdl.write_text(text)
+    path = tmp_path / "split.order"
+    path.write_text(order.generate(cdl))
+    assert "misaligned columns 2" in path.read_text()
+    output = read_orders(tmp_path, [path])
+    assert "read split.order: splits 1 2" in output, output
 
 
 def test_every_committed_order_is_read_and_its_splits_drawn(tmp_path):

@@ -128,14 +128,18 @@ def _um(where: str, device: str, key: str, value: str) -> Fraction:
     return number
 
 
-def parse_cdl(path: str | os.PathLike) -> Subckt:
-    path = str(path)
+def _read_text(path: str, what: str) -> str:
     try:
         with open(path, encoding="utf-8") as handle:
-            text = handle.read()
+            return handle.read()
     except (OSError, UnicodeDecodeError) as error:
         reason = getattr(error, "strerror", None) or str(error)
-        raise OrderError(f"{path}: cannot read the CDL: {reason}") from None
+        raise OrderError(f"{path}: cannot read the {what}: {reason}") from None
+
+
+def parse_cdl(path: str | os.PathLike) -> Subckt:
+    path = str(path)
+    text = _read_text(path, "CDL")
     name = None
     pins: tuple[str, ...] = ()
     start = 0
@@ -351,12 +355,7 @@ class Placement:
 
 def read_slots(path: str | os.PathLike, fingers) -> tuple[Pin, ...]:
     path = str(path)
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or str(error)
-        raise OrderError(f"{path}: cannot read the slots file: {reason}") from None
+    text = _read_text(path, "slots file")
     by_name = {f.name: f for f in fingers}
     folded: dict[str, list[str]] = {}
     for f in fingers:

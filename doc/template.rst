@@ -177,10 +177,12 @@ to LAST moves 0.075 off the run.
 ``lift ROW SLOT`` moves a device away from its rail far enough that its end
 cap keeps 0.21 from a run: an nfet then starts at 0.595 and a pfet ends at
 2.125. A lifted 0.42 um nfet ends at 1.015, 0.29 from the nwell edge at 1.305,
-where diff/tap.9 asks 0.34. Over such a device the template steps the nwell
-bottom up to 0.34 above its diffusion, over the diffusion and 0.34 either
-side, and at least 1.27 wide (nwell.2a). The step must stay clear of both side
-edges and keep 0.18 of nwell over every p diffusion under it. A lifted nfet
+where diff/tap.9 asks 0.34. Over any n diffusion that near the nwell (a
+lifted nfet, or a wide one beside a run) the template steps the nwell bottom
+up to 0.34 above the diffusion, over it and 0.34 either side, and at least
+1.27 wide (nwell.2a). Steps closer than 1.27 are joined. A step must stay
+clear of both side edges and keep 0.18 of nwell over every p diffusion under
+it. A lifted nfet
 also stands in the npc band, so the band is cut over it, and its contact sits
 at a centre of 1.29 or higher.
 

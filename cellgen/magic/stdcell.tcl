@@ -463,48 +463,44 @@ proc stdcell::rows {gate_x node_n {node_p ""}} {
         }
     }
 
-    # a lifted nfet comes nearer the nwell than diff/tap.9 allows, so the
-    # nwell steps up over it, away from both side edges
-    variable lifts
+    # n diffusion that comes nearer the nwell than diff/tap.9 allows (a
+    # lifted nfet, or a wide one beside a run) gets a step in the nwell
+    # bottom; steps closer than nwell.2a are joined
     variable nwell_bottom
     variable ndiff_to_nwell
     variable nwell_over_pdiff
     variable nwell_space
     variable width
-    foreach key [dict keys $lifts] {
-        lassign $key row slot
-        if {$row ne "n"} continue
-        set x1 Inf
-        set x2 -Inf
-        set top 0
-        foreach item $diffusion {
-            lassign $item diff_row dx1 dy1 dx2 dy2
-            if {$diff_row eq "n" && $dy2 + $ndiff_to_nwell > $nwell_bottom + 1e-6} {
-                if {$dx2 > [lindex $gate_x $slot] - 1e-6 && $dx1 < [lindex $gate_x $slot] + 1e-6} {
-                    set x1 [expr {min($x1, $dx1)}]
-                    set x2 [expr {max($x2, $dx2)}]
-                    set top [expr {max($top, $dy2)}]
-                }
-            }
+    set steps {}
+    foreach item [lsort -real -index 1 $diffusion] {
+        lassign $item diff_row dx1 dy1 dx2 dy2
+        if {$diff_row ne "n" || $dy2 + $ndiff_to_nwell <= $nwell_bottom + 1e-6} continue
+        set step [list [expr {$dx1 - $ndiff_to_nwell}] [expr {$dx2 + $ndiff_to_nwell}] [expr {$dy2 + $ndiff_to_nwell}]]
+        if {[llength $steps] > 0 && [lindex $step 0] - [lindex $steps end 1] < $nwell_space - 1e-6} {
+            lassign [lindex $steps end] x1 x2 top
+            lset steps end [list $x1 [expr {max($x2, [lindex $step 1])}] [expr {max($top, [lindex $step 2])}]]
+        } else {
+            lappend steps $step
         }
-        set x1 [expr {$x1 - $ndiff_to_nwell}]
-        set x2 [expr {$x2 + $ndiff_to_nwell}]
+    }
+    foreach step $steps {
+        lassign $step x1 x2 top
         if {$x2 - $x1 < $nwell_space} {
             set grow [expr {($nwell_space - ($x2 - $x1)) / 2.0}]
             set x1 [expr {$x1 - $grow}]
             set x2 [expr {$x2 + $grow}]
         }
-        set step [expr {$top + $ndiff_to_nwell}]
-        if {$x1 < 0 || $x2 > $width} {
-            error [format "stdcell::rows: the nwell step over lifted slot %d would reach a side edge (%.3f to %.3f um)" $slot $x1 $x2]
+        if {$x1 < -1e-6 || $x2 > $width + 1e-6} {
+            error [format "stdcell::rows: an nwell step over n diffusion near it would reach a side edge (%.3f to %.3f um)" $x1 $x2]
         }
         foreach item $diffusion {
             lassign $item diff_row dx1 dy1 dx2 dy2
-            if {$diff_row eq "p" && $dx2 > $x1 && $dx1 < $x2 && $dy1 - $step < $nwell_over_pdiff - 1e-6} {
-                error [format "stdcell::rows: the nwell step over lifted slot %d leaves p diffusion at x %.3f under %s um of nwell" $slot $dx1 $nwell_over_pdiff]
+            if {$diff_row eq "p" && $dx2 > $x1 && $dx1 < $x2 && $dy1 - $top < $nwell_over_pdiff - 1e-6} {
+                error [format "stdcell::rows: an nwell step from %.3f to %.3f um leaves p diffusion at x %.3f under %s um of nwell" \
+                    $x1 $x2 $dx1 $nwell_over_pdiff]
             }
         }
-        box [iu $x1] [iu $nwell_bottom] [iu $x2] [iu $step]
+        box [iu $x1] [iu $nwell_bottom] [iu $x2] [iu $top]
         erase nwell
     }
 

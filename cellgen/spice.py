@@ -91,6 +91,24 @@ def spiceinit():
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+# settled start
+#
+# Every transient starts from the DC operating point of its first input vector.
+# A threshold gate that holds has two such points, so a .nodeset on its output
+# picks the held one. The level is a parameter, and a deck changes it with
+# held_lines, which ends in the reset that alterparam needs.
+
+HELD_PARAMETER = "held_level"
+
+
+def nodeset_lines(node, level=0.0):
+    return [f".param {HELD_PARAMETER}={level:g}", f".nodeset v({node})={{{HELD_PARAMETER}}}"]
+
+
+def held_lines(level):
+    return [f"alterparam {HELD_PARAMETER}={level:g}", "reset"]
+
+
 # runs
 
 def new_run_dir(label, run_root):

@@ -15,8 +15,10 @@ LAYOUTS := $(wildcard cells/*/*.tcl)
 CELLS := $(notdir $(basename $(LAYOUTS)))
 LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 ORDERS := $(foreach c,$(CDLS),build/order/$(notdir $(c:.cdl=.order)))
+EXTRACTED := $(foreach c,$(CELLS),build/extracted/$(c).spice)
+CHARACTERISED := build/char/done
 
-.PHONY: all venv cells orders signoff pytest test lint clean
+.PHONY: all venv cells orders lib signoff pytest test lint clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -58,7 +60,21 @@ build/order/%.order: cells/*/%.cdl $$(wildcard cells/*/$$*.slots) $$(dir $$(wild
 	@mkdir -p build/order
 	$(PYTHON) -m cellgen.order $< -o $@ $(addprefix --slots ,$(wildcard $(<:.cdl=.slots)))
 
-signoff: cells orders
+# the characteriser simulates the very netlist that sign-off extracts, so that
+# its arcs check compares like with like
+build/extracted/%.spice: build/lef/%.lef cells/*/%.cdl signoff/ncl.toml
+	signoff extract signoff/ncl.toml $*
+
+# one ngspice session a cell and corner, as many side by side as there are cores
+lib: $(CHARACTERISED)
+
+$(CHARACTERISED): $(EXTRACTED) $(wildcard cells/*/*.lef) cells/functions.toml signoff/ncl.limits.toml \
+		cellgen/characterise.py cellgen/liberty.py cellgen/spice.py cellgen/function.py $(INSTALLED)
+	rm -rf build/char build/lib
+	$(PYTHON) -m cellgen.characterise $(CELLS)
+	touch $@
+
+signoff: cells orders lib
 	signoff run signoff/ncl.toml
 
 pytest: $(INSTALLED)
@@ -74,6 +90,7 @@ test:
 	$(call timed,venv)
 	$(call timed,cells)
 	$(call timed,orders)
+	$(call timed,lib)
 	$(call timed,signoff)
 	$(call timed,pytest)
 

@@ -13,7 +13,7 @@ from cellgen.liberty import CellView, LibertyError, Power, Table, Timing, librar
 from cellgen.spice import (SpiceError, check_status, held_lines, load_corners, model_header, new_run_dir,
                            ngspice_errors, nodeset_lines, pdk_root, read_marks, read_number, run_ngspice,
                            write_deck)
-from cellgen.sweep import GROUND_PINS, SUPPLY_PINS, read_cell
+from cellgen.sweep import GROUND_PINS, SUPPLY_PINS, balance_condition, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_ROOT = ROOT / "build" / "char"
@@ -236,9 +236,10 @@ def session_deck(session, grid, run_dir, pdk=None, max_step=MAX_STEP):
         deck += _timing_block(session, number, arc, max_step)
 
     deck += held_lines(0.0)
-    balance = grid.transitions[3] * 1e-9
+    # pin capacitance at the balance point's input transition
+    transition = balance_condition().transition
     for number, pin in enumerate(cell.inputs):
-        deck += _capacitance_block(session, number, pin, balance)
+        deck += _capacitance_block(session, number, pin, transition)
 
     for number, (levels, held) in enumerate(leakage_states(session.function)):
         deck += _leakage_block(session, number, levels, held)

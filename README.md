@@ -49,12 +49,13 @@ which CI prints.
 |---|---|
 | cells/CELL/ | CDL schematic, transistor order and its optional pinned slots, Magic Tcl layout, LEF (a cell not drawn yet has only its schematic and order) |
 | cells/functions.toml | the logic of every cell |
-| cellgen/ | z3 transistor order, the Magic cell template, cell functions and their arcs, ngspice decks and runs, the sizing sweep |
+| cellgen/ | z3 transistor order, the Magic cell template, cell functions and their arcs, ngspice decks and runs, the sizing sweep, the generator of the balance bench |
+| benches/ | the testbench decks that sign-off runs on the extracted cells |
 | igneous_lint/ | the QA kit |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | spec/ | locked site and QA limits |
 | tests/ | pytest; tests/cases/ holds our own fixtures, and tests/cases/faults/ the faults that sign-off plants |
-| doc/ | design review, cell template reference, cell notes, QA kit reference |
+| doc/ | design review, cell template reference, cell notes, benches, QA kit reference |
 
 `make cells` writes the .mag, GDS and LEF of each cell that has a layout
 script into build/, one Magic process a cell. It then prints, for each of

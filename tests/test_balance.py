@@ -198,3 +198,27 @@ def test_bad_figures_fail(output, message):
     with pytest.raises(BalanceError, match=message):
         balance.read_figures(output, [balance.WORST], "here")
     assert balance.read_figures("worst_ratio   =  1.1e+00\n", [balance.WORST], "here") == {"worst_ratio": 1.1}
+
+
+# the committed Liberty at the balance point, its fourth grid point on both axes
+
+def liberty_edges(corner_name, cell, pin):
+    text = (ROOT / "lib" / f"igneous_ncl__{corner_name}.lib").read_text()
+    body = text[text.index(f'cell ("{cell}")'):]
+    timing = next(group for group in body.split("timing () {")[1:] if f'related_pin : "{pin}"' in group)
+
+    def entry(table):
+        values = timing[timing.index(f'{table} ("'):].split("values(")[1].split(");")[0]
+        rows = [row for row in values.replace("\\", "").split('"') if row.strip(", \n")]
+        return float(rows[3].split(",")[3]) * 1e-9
+
+    return entry("cell_rise"), entry("cell_fall")
+
+
+@pytest.mark.parametrize("corner_name", [TT, "ss_100C_1v60"])
+def test_bench_agrees_with_the_liberty_at_one_arc(corner_name):
+    bench_rise, bench_fall = bench_edges(corner_name)["th22_1_a_ratio"]
+    table_rise, table_fall = liberty_edges(corner_name, "th22_1", "A")
+    assert bench_rise == pytest.approx(table_rise, rel=0.01)
+    assert bench_fall == pytest.approx(table_fall, rel=0.01)
+    assert bench_rise / bench_fall == pytest.approx(table_rise / table_fall, rel=0.01)

@@ -396,6 +396,51 @@ The earlier layout, with its four met1 straps, gave extracted ratios of 0.891
 (A) and 0.958 (B) at tt and 0.968 and 1.026 at ss, and delays 0.5 to 5 percent
 longer than those above, in the run of the same commands before the redraw.
 
+Models
+------
+
+The Liberty files under ``lib/`` are written by ``python -m cellgen.characterise``
+at tt_025C_1v80 and ss_100C_1v60. The hold is described by a statetable on the
+internal node IQ, which is declared as a pin of direction internal, and X has
+the function IQ. The table sets IQ when A and B are high, clears it when both
+are low and leaves it unchanged otherwise. Each bias pin is typed by the well
+it ties (VPB nwell, VNB pwell), as in the kit's Liberty under ``$PDK_ROOT``.
+The copy of that Liberty in the ORFS sky130hd platform gives every cell the
+reverse pair, and OpenSTA, both Yosys reads of the ORFS synthesis and the
+sign-off liberty check accept our typing without a message on the bias pins.
+
+The Verilog model ``cells/th22/th22_1.v`` keeps X in a reg that follows the
+same table and starts at 0, the power-up state that Liberty takes for a
+statetable. Its specify block holds one path from each input, with the tt
+cell_rise and cell_fall at the balance point (0.1225 ns, 8.9 fF) rounded to
+the picosecond. ``tests/test_verilog_specify.py`` holds each delay to the
+committed tt Liberty within half a unit of its last printed digit.
+
+====  =========  =========
+Path  Rise (ns)  Fall (ns)
+====  =========  =========
+A=>X  0.226      0.252
+B=>X  0.233      0.239
+====  =========  =========
+
+OpenSTA 3.1 reads both files without a message. The first Yosys read of ORFS
+(``-lib``) imports th22_1 as a black box. The second (``-wb
+-ignore_miss_func``) prints ``Ignoring cell th22_1 with missing function on
+output IQ.`` and imports no cell, because Yosys has no statetable support and
+treats the internal pin as an output without a function. The black box of the
+first read remains, so a structural netlist keeps every th22_1 instance through
+``hierarchy``, ``check`` and ``synth``. The kit's clock gates (dlclkp and
+sdlclkp) draw the same line. No other form of the Liberty avoids it without a
+worse effect. With only internal_node and state_function on X the line names X
+instead. Without the IQ pin the second read stops with ``Can't resolve wire name
+IQ``. A function on IQ that reads IQ gives a clean read but leaves a loop in the
+white box, whose output the ``cellmatch -derive_luts`` step of ORFS cannot
+evaluate. A latch group draws the OpenSTA warning ``no latch enable found`` for
+each input. ``tests/test_liberty_reads.py`` lists the line as a known message.
+
+Commands: ``python -m pytest tests/test_liberty_reads.py tests/test_verilog_specify.py``,
+``signoff run signoff/ncl.toml --only liberty,logic``
+
 Sweep tool
 ----------
 

@@ -12,7 +12,7 @@ with (ROOT / "spec" / "unithd.toml").open("rb") as handle:
     BALANCE = tomllib.load(handle)["balance"]
 
 UNITS_NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
-TIMESCALE = re.compile(r"`timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*/")
+TIMESCALE = re.compile(r"`timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*/\s*(1|10|100)\s*(s|ms|us|ns|ps|fs)\b")
 NUMBER = r"\d+(?:\.\d+)?"
 PATH = re.compile(rf"\(\s*(\w+)\s*[+-]?=>\s*(\w+)\s*\)\s*=\s*\(?\s*({NUMBER})\s*(?:,\s*({NUMBER})\s*)?\)?")
 GRID_MATCH = 1e-4
@@ -44,6 +44,7 @@ def read_specify(path):
     if not timescale:
         raise SpecifyError(f"{path}: no `timescale, so the delays have no unit")
     unit = int(timescale.group(1)) * UNITS_NS[timescale.group(2)]
+    precision = int(timescale.group(3)) * UNITS_NS[timescale.group(4)]
     blocks = re.findall(r"\bspecify\b(.*?)\bendspecify\b", text, re.S)
     if len(blocks) != 1:
         raise SpecifyError(f"{path}: {len(blocks)} specify blocks, one expected")
@@ -59,6 +60,9 @@ def read_specify(path):
         if (source, sink) in paths:
             raise SpecifyError(f"{path}: two paths {source} => {sink}")
         paths[source, sink] = (_delay(rise, unit), _delay(fall or rise, unit))
+        # a simulator rounds each delay to the time precision, so a coarser step loses printed digits
+        if any(2 * tolerance < precision * (1 - 1e-9) for _, tolerance in paths[source, sink]):
+            raise SpecifyError(f"{path}: {source} => {sink} is printed finer than the time precision")
     return modules[0], paths
 
 
@@ -218,7 +222,7 @@ def test_just_past_the_printed_precision(tmp_path):
 
 
 def test_four_decimals_tighten_the_bound(tmp_path):
-    views = model(tmp_path, "(A => X) = (0.2265, 0.2517);", GOOD[1])
+    views = model(tmp_path, "(A => X) = (0.2265, 0.2517);", GOOD[1], scale="1ns / 100fs")
     assert problems(views, liberty(tmp_path, **ARCS)) == []
     assert len(problems(views, liberty(tmp_path, A=(0.22656, 0.251687), B=ARCS["B"]))) == 1
 
@@ -251,6 +255,11 @@ def test_arc_missing_in_the_liberty(tmp_path):
 def test_garbled_specify_line(tmp_path, line):
     found = problems(model(tmp_path, line, GOOD[1]), liberty(tmp_path, **ARCS))
     assert len(found) == 1 and "unread specify line" in found[0]
+
+
+def test_time_precision_coarser_than_the_delays(tmp_path):
+    found = problems(model(tmp_path, *GOOD, scale="1ns / 10ps"), liberty(tmp_path, **ARCS))
+    assert found == [f"{tmp_path / 'cellx.v'}: A => X is printed finer than the time precision"]
 
 
 def test_no_timescale(tmp_path):

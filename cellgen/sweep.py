@@ -10,9 +10,9 @@ from pathlib import Path
 
 from cellgen.function import FunctionError, arcs as function_arcs, cell_function, make_function
 from cellgen.order import FINGER_MAX, MIN_WIDTH
-from cellgen.spice import (LIMITS, SpiceError, check_status, load_corners, model_header,
-                           new_run_dir, ngspice_errors, read_marks, read_number, read_toml, run_ngspice,
-                           write_deck as write_spice_deck)
+from cellgen.spice import (LIMITS, SpiceError, check_status, held_lines, load_corners, model_header,
+                           new_run_dir, ngspice_errors, nodeset_lines, read_marks, read_number, read_toml,
+                           run_ngspice, write_deck as write_spice_deck)
 
 ROOT = Path(__file__).resolve().parents[1]
 SITE = ROOT / "spec" / "unithd.toml"
@@ -47,6 +47,26 @@ class Condition:
     @property
     def ramp(self):
         return self.transition / 0.6
+
+
+# without a side time every input is at its level during the edge from t=0, and
+# the transient starts from the DC point of that vector with X held by a nodeset
+@dataclass(frozen=True)
+class Stimulus:
+    edge: float = EDGE_START
+    settle: float = SETTLE
+    side: float = None
+
+    @property
+    def settled(self):
+        return self.side is None
+
+    def tstop(self, condition):
+        return self.edge + condition.ramp + self.settle
+
+
+def hold_stimulus(hold):
+    return Stimulus(edge=SIDE_START + hold, side=SIDE_START)
 
 
 @dataclass(frozen=True)
@@ -93,6 +113,7 @@ class Measurement:
     delay: float
     slew: float
     node: float = None
+    hold: float = None
 
 
 # signoff and site figures
@@ -230,37 +251,46 @@ def cell_arcs(cell, function=None):
         raise SweepError(str(error)) from None
 
 
-def _pwl(arc, pin, vdd, tstop, ramp):
-    before = arc.level(pin)
-    after = 1 - before if pin == arc.pin or pin in arc.side else before
-    begin = EDGE_START if pin == arc.pin else SIDE_START
+def held_level(arc, vdd):
+    return 0.0 if arc.edge == "rise" else vdd
+
+
+def initial_levels(arc):
+    return dict(arc.side_state, **{arc.pin: arc.level(arc.pin)})
+
+
+def _pwl(arc, pin, vdd, stimulus, tstop, ramp):
+    before = (initial_levels(arc) if stimulus.settled else dict(arc.start))[pin]
+    after = 1 - before if pin == arc.pin else dict(arc.side_state)[pin]
+    begin = stimulus.edge if pin == arc.pin or stimulus.settled else stimulus.side
     points = (0.0, before, begin, before, begin + ramp, after, tstop, after)
     return [f"{value * vdd:g}" if index % 2 else f"{value:.6g}" for index, value in enumerate(points)]
 
 
-def _measure_lines(arc, vdd, node=None):
+def _measure_lines(arc, vdd, edge, node=None):
     input_edge = "rise" if arc.level(arc.pin) == 0 else "fall"
     low, high = (0.2 * vdd, 0.8 * vdd) if arc.edge == "rise" else (0.8 * vdd, 0.2 * vdd)
     extreme = "max" if arc.edge == "rise" else "min"
     pin, output = arc.pin.lower(), arc.output.lower()
     return [
         f"meas tran delay trig v({pin}) val={vdd / 2:g} {input_edge}=1"
-        f" targ v({output}) val={vdd / 2:g} td={EDGE_START:g} {arc.edge}=1",
-        f"meas tran slew trig v({output}) val={low:g} td={EDGE_START:g} {arc.edge}=1"
-        f" targ v({output}) val={high:g} td={EDGE_START:g} {arc.edge}=1",
-        f"meas tran hold {extreme} v({output}) from=0 to={EDGE_START:g}",
+        f" targ v({output}) val={vdd / 2:g} td={edge:g} {arc.edge}=1",
+        f"meas tran slew trig v({output}) val={low:g} td={edge:g} {arc.edge}=1"
+        f" targ v({output}) val={high:g} td={edge:g} {arc.edge}=1",
+        f"meas tran hold {extreme} v({output}) from=0 to={edge:g}",
         "let tend = time[length(time)-1]",
     ] + ([f"meas tran node trig v({pin}) val={vdd / 2:g} {input_edge}=1"
-          f" targ v(xdut.{node.lower()}) val={vdd / 2:g} td={EDGE_START:g} cross=1"] if node else [])
+          f" targ v(xdut.{node.lower()}) val={vdd / 2:g} td={edge:g} cross=1"] if node else [])
 
 
-def _tstop(condition):
-    return EDGE_START + condition.ramp + SETTLE
-
-
-def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=None):
+def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=None, stimulus=Stimulus()):
     swept = sorted(points[0]) if points else []
-    tstop = _tstop(condition)
+    tstop = stimulus.tstop(condition)
+    vdd = corner.vdd
+
+    # rises first, so that the held level changes twice a point
+    order = sorted(range(len(arcs)), key=lambda number: held_level(arcs[number], vdd))
+    level = held_level(arcs[order[0]], vdd)
     deck = [f"* {cell.name} arcs at {corner.name}"]
     deck += model_header(corner, pdk)
     deck.append("")
@@ -283,18 +313,22 @@ def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=No
         deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {tstop:g} 0)")
     deck.append(f"xdut {' '.join(nodes)} {cell.name}")
     deck.append(f"cload {cell.output.lower()} 0 {condition.load:g}")
+    deck += nodeset_lines(cell.output.lower(), level)
 
     deck += [".control", "set num_threads=1"]
     for index, point in enumerate(points):
-        if index:
-            deck += [f"alterparam {width_parameter(name)}={point[name]:g}" for name in swept]
-            deck.append("reset")
-        for number, arc in enumerate(arcs):
+        for position, number in enumerate(order):
+            arc = arcs[number]
+            if index and not position:
+                deck += [f"alterparam {width_parameter(name)}={point[name]:g}" for name in swept]
+            if (index and not position) or held_level(arc, vdd) != level:
+                level = held_level(arc, vdd)
+                deck += held_lines(level)
             for pin in cell.inputs:
-                values = _pwl(arc, pin, corner.vdd, tstop, condition.ramp)
+                values = _pwl(arc, pin, vdd, stimulus, tstop, condition.ramp)
                 deck.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(values)} ]")
             deck.append(f"tran {PRINT_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
-            deck += _measure_lines(arc, corner.vdd, node)
+            deck += _measure_lines(arc, vdd, stimulus.edge, node)
             deck.append(f"echo {MARK} point={index} arc={number}"
                         " delay=$&delay slew=$&slew hold=$&hold end=$&tend" + (" node=$&node" if node else ""))
             deck.append("destroy all")
@@ -309,11 +343,11 @@ def point_label(point):
 def check_hold(arc, extreme, vdd, where):
     moved = extreme >= vdd / 2 if arc.edge == "rise" else extreme <= vdd / 2
     if moved:
-        raise SweepError(f"{where}: {arc.output} switched on the side inputs"
+        raise SweepError(f"{where}: {arc.output} left its held level {held_level(arc, vdd):g} V before the edge"
                          f" ({extreme:.3g} V against a {vdd / 2:g} V threshold)")
 
 
-def parse_results(output, cell, corner, arcs, points, condition, node=None):
+def parse_results(output, cell, corner, arcs, points, condition, node=None, stimulus=Stimulus()):
     try:
         marks = read_marks(output, MARK)
     except SweepError as error:
@@ -325,7 +359,7 @@ def parse_results(output, cell, corner, arcs, points, condition, node=None):
         except (KeyError, ValueError):
             raise SweepError(f"{cell.name} at {corner.name}: garbled ngspice result {fields}") from None
 
-    tstop = _tstop(condition)
+    tstop = stimulus.tstop(condition)
     results = {}
     for index, point in enumerate(points or [{}]):
         for number, arc in enumerate(arcs):
@@ -338,7 +372,8 @@ def parse_results(output, cell, corner, arcs, points, condition, node=None):
                 end = read_number(fields, "end", where)
                 if end < tstop - PRINT_STEP:
                     raise SweepError(f"{where}: transient stopped at {end:g} s of {tstop:g} s")
-                check_hold(arc, read_number(fields, "hold", where), corner.vdd, where)
+                hold = read_number(fields, "hold", where)
+                check_hold(arc, hold, corner.vdd, where)
                 delay = read_number(fields, "delay", where)
                 slew = read_number(fields, "slew", where)
                 reached = read_number(fields, "node", where) if node else None
@@ -347,14 +382,18 @@ def parse_results(output, cell, corner, arcs, points, condition, node=None):
                 raise SweepError(f"{error} ({'; '.join(errors)})" if errors else str(error)) from None
             if delay <= 0 or slew <= 0:
                 raise SweepError(f"{where}: non-positive delay {delay:g} s or slew {slew:g} s")
-            results[index, arc.name] = Measurement(delay, slew, reached)
+            results[index, arc.name] = Measurement(delay, slew, reached, hold)
     return results
 
 
-def simulate(cell, corner, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None):
+def simulate(cell, corner, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None,
+             stimulus=Stimulus()):
     arcs = arcs or cell_arcs(cell)
     condition = condition or balance_condition()
     points = points or [{}]
+    if not stimulus.settled and not stimulus.edge - stimulus.side >= condition.ramp:
+        raise SweepError(f"a hold of {(stimulus.edge - stimulus.side) * 1e9:g} ns is shorter than"
+                         f" the {condition.ramp * 1e9:.3g} ns input ramp")
     for arc in arcs:
         missing = [pin for pin in cell.inputs if pin not in dict(arc.start)]
         if missing:
@@ -365,16 +404,18 @@ def simulate(cell, corner, points, arcs=None, condition=None, run_root=RUN_ROOT,
         for name, width in point.items():
             check_width(cell, name, width)
     run_dir = new_run_dir(f"{cell.name}-{corner.name}", run_root)
-    deck = write_deck(cell, corner, arcs, points, condition, run_dir, pdk, node)
+    deck = write_deck(cell, corner, arcs, points, condition, run_dir, pdk, node, stimulus)
     output, status = run_ngspice(deck)
-    results = parse_results(output, cell, corner, arcs, points, condition, node)
+    results = parse_results(output, cell, corner, arcs, points, condition, node, stimulus)
     check_status(status, output, f"{cell.name} at {corner.name}")
     return results
 
 
-def sweep(cell, corners, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None):
+def sweep(cell, corners, points, arcs=None, condition=None, run_root=RUN_ROOT, pdk=None, node=None,
+          stimulus=Stimulus()):
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        jobs = {corner.name: pool.submit(simulate, cell, corner, points, arcs, condition, run_root, pdk, node)
+        jobs = {corner.name: pool.submit(simulate, cell, corner, points, arcs, condition, run_root, pdk, node,
+                                         stimulus)
                 for corner in corners}
         return {name: job.result() for name, job in jobs.items()}
 
@@ -567,6 +608,9 @@ def main(argv=None):
     parser.add_argument("--set", dest="fixed", action="append", default=[])
     parser.add_argument("--grid", action="append", default=[])
     parser.add_argument("--node")
+    parser.add_argument("--hold-ns", type=float, metavar="NS",
+                        help="start from each arc's start vector, move the side inputs and hold NS before"
+                             " the edge, instead of starting from DC")
     logic = parser.add_mutually_exclusive_group()
     logic.add_argument("--threshold", metavar="EXPRESSION",
                        help="set function of a threshold gate not in cells/functions.toml")
@@ -625,7 +669,8 @@ def main(argv=None):
         for corner in corners:
             if corner.name not in bands:
                 raise SweepError(f"no ratio band for corner {corner.name}")
-        results = sweep(cell, corners, points, arcs, condition, node=arguments.node)
+        stimulus = Stimulus() if arguments.hold_ns is None else hold_stimulus(arguments.hold_ns * 1e-9)
+        results = sweep(cell, corners, points, arcs, condition, node=arguments.node, stimulus=stimulus)
         elapsed = time.monotonic() - started
     except (SweepError, FunctionError) as error:
         print(f"sweep: {error}", file=sys.stderr)
@@ -669,7 +714,8 @@ def main(argv=None):
                              for name in (ratio.rise_arc, ratio.fall_arc))
             rows.append(row)
     print_table(rows)
-    print(f"{len(points)} point(s), {len(corners)} corner(s), elapsed {elapsed:.1f} s")
+    start = "DC start" if stimulus.settled else f"{arguments.hold_ns:g} ns hold"
+    print(f"{len(points)} point(s), {len(corners)} corner(s), {start}, elapsed {elapsed:.1f} s")
     return 0
 
 

@@ -7,7 +7,11 @@ from cellgen import spice, sweep
 from cellgen.function import Arc, make_function
 from cellgen.sweep import SweepError
 
-CASES = Path(__file__).resolve().parent / "cases" / "sweep"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sweep"
+TH22 = ROOT / "cells" / "th22" / "th22_1.cdl"
+TH24COMP = ROOT / "cells" / "th24comp" / "th24comp_1.cdl"
+THXOR0 = ROOT / "cells" / "thxor0" / "thxor0_1.cdl"
 
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
@@ -232,10 +236,10 @@ def test_missing_limits_fail(tmp_path):
 def test_hold_check_limits():
     rise, fall = FOLLOWER_ARCS
     sweep.check_hold(rise, 0.49 * 1.8, 1.8, "here")
-    with pytest.raises(SweepError, match="switched"):
+    with pytest.raises(SweepError, match="X left its held level 0 V"):
         sweep.check_hold(rise, 0.51 * 1.8, 1.8, "here")
     sweep.check_hold(fall, 0.51 * 1.8, 1.8, "here")
-    with pytest.raises(SweepError, match="switched"):
+    with pytest.raises(SweepError, match="X left its held level 1.8 V"):
         sweep.check_hold(fall, 0.49 * 1.8, 1.8, "here")
 
 
@@ -253,6 +257,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
     ("Circuit: rc\n", r"arc A->X rise: ngspice stopped"),
     ("@sweep point=0 arc=0 delay= slew=5e-11 hold=0 end=1\n", "measure 'delay' failed"),
     ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 end=1e-9\n", "transient stopped"),
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold= end=1\n", "measure 'hold' failed"),
 ])
 def test_garbled_output_fails(tmp_path, corners, condition, output, message):
     cell = write_cell(tmp_path, RC_CELL)
@@ -266,11 +271,14 @@ def test_ngspice_error_names_the_arc(tmp_path, corners, condition):
         sweep.simulate(cell, corners[TT], [{}], INVERTER_ARCS, condition, tmp_path)
 
 
-def test_output_moving_on_a_side_input_names_the_arc(tmp_path, corners, condition):
+# The buffer's X follows A, so the DC point of A=1 B=0 has X high whatever the
+# nodeset asks, and after the hold X rises with A.
+@pytest.mark.parametrize("stimulus", [sweep.Stimulus(), sweep.hold_stimulus(0.7e-9)], ids=["dc", "hold"])
+def test_output_off_its_held_level_names_the_arc(tmp_path, corners, condition, stimulus):
     cell = write_cell(tmp_path, BUFFER_CELL)
     arcs = sweep.cell_arcs(cell, make_function("buf", "threshold", "A B", cell.inputs, cell.output))
-    with pytest.raises(SweepError, match=r"arc B->X rise \(A=1\): X switched on the side inputs"):
-        sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path)
+    with pytest.raises(SweepError, match=r"arc B->X rise \(A=1\): X left its held level 0 V before the edge"):
+        sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path, stimulus=stimulus)
 
 
 def test_internal_node_delay_lies_between_input_and_output(tmp_path, corners, condition):
@@ -316,7 +324,9 @@ def test_extracted_netlist_runs_with_output_option(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(sweep, "new_run_dir", lambda label, run_root=None: original(label, tmp_path))
     assert sweep.main([str(path), "--output", "X", "--logic", "A", "--corner", TT]) == 0
     printed = capsys.readouterr().out
-    assert "A->X" in printed and "1 point(s), 1 corner(s)" in printed
+    assert "A->X" in printed and "1 point(s), 1 corner(s), DC start" in printed
+    assert sweep.main([str(path), "--output", "X", "--logic", "A", "--corner", TT, "--hold-ns", "0.7"]) == 0
+    assert "1 point(s), 1 corner(s), 0.7 ns hold" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text, output, message", [
@@ -358,8 +368,9 @@ def test_switch_figures_of_an_unknown_model_fail(tmp_path, corners, condition):
 def test_ab_cd_gate_runs_on_arcs_from_its_function(tmp_path, corners, condition):
     cell = sweep.read_cell(CASES / "ab_cd_gate.cdl")
     raised = Arc("A", "X", "rise", tuple((pin, 0) for pin in cell.inputs), ("B", "C", "D"))
-    with pytest.raises(SweepError, match=r"arc A->X rise \(B=1 C=1 D=1\): X switched on the side inputs"):
-        sweep.simulate(cell, corners[TT], [{}], [raised], condition, tmp_path)
+    for stimulus in (sweep.Stimulus(), sweep.hold_stimulus(0.7e-9)):
+        with pytest.raises(SweepError, match=r"arc A->X rise \(B=1 C=1 D=1\): X left its held level 0 V"):
+            sweep.simulate(cell, corners[TT], [{}], [raised], condition, tmp_path, stimulus=stimulus)
 
     arcs = sweep.cell_arcs(cell, make_function(cell.name, "threshold", "A B + C D", cell.inputs, cell.output))
     results = sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path)
@@ -425,3 +436,83 @@ def test_empty_function_option_fails(tmp_path, capsys):
     path.write_text(EXTRACTED_CHAIN)
     assert sweep.main([str(path), "--output", "X", "--logic", "", "--corner", TT]) == 2
     assert "empty expression" in capsys.readouterr().err
+
+
+# settled start
+
+def test_settled_start_holds_every_input_at_its_edge_level():
+    fall, = [arc for arc in sweep.cell_arcs(sweep.read_cell(TH24COMP)) if arc.pin == "A" and arc.edge == "fall"]
+    assert dict(fall.start) == {"A": 1, "B": 0, "C": 0, "D": 1}
+    assert sweep.initial_levels(fall) == {"A": 1, "B": 0, "C": 0, "D": 0}
+
+    vdd, ramp, tstop = 1.8, 0.2e-9, 3e-9
+    settled = {pin: sweep._pwl(fall, pin, vdd, sweep.Stimulus(), tstop, ramp) for pin in "ABCD"}
+    assert settled["A"] == ["0", "1.8", "8e-10", "1.8", "1e-09", "0", "3e-09", "0"]
+    assert settled["B"] == settled["C"] == settled["D"] == ["0", "0", "8e-10", "0", "1e-09", "0", "3e-09", "0"]
+    held = {pin: sweep._pwl(fall, pin, vdd, sweep.hold_stimulus(0.7e-9), tstop, ramp) for pin in "AD"}
+    assert held["A"] == settled["A"]
+    assert held["D"] == ["0", "1.8", "1e-10", "1.8", "3e-10", "0", "3e-09", "0"]
+
+
+def test_every_transient_runs_at_its_arc_held_level(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, INVERTER_CELL)
+    arcs = [FOLLOWER_ARCS[1], FOLLOWER_ARCS[0], FOLLOWER_ARCS[1]]
+    points = [{"XP": 1.0}, {"XP": 0.9}, {"XP": 0.8}]
+    deck = sweep.write_deck(cell, corners[TT], arcs, points, condition, tmp_path).read_text().splitlines()
+    assert ".nodeset v(x)={held_level}" in deck
+    level = float(next(line for line in deck if line.startswith(".param held_level=")).partition("=")[2])
+    runs = 0
+    for line in deck:
+        if line.startswith("alterparam held_level="):
+            level = float(line.partition("=")[2])
+        elif line.startswith("echo @sweep"):
+            arc = arcs[int(line.split("arc=")[1].split()[0])]
+            assert level == (0 if arc.edge == "rise" else 1.8)
+            runs += 1
+    assert runs == 9 and deck.count("reset") == 2 * len(points) - 1
+
+
+def test_hold_shorter_than_the_ramp_fails(tmp_path, corners, condition, capsys):
+    cell = write_cell(tmp_path, RC_CELL)
+    for hold in (0.2e-9, float("nan")):
+        with pytest.raises(SweepError, match="shorter than the 0.204 ns input ramp"):
+            sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path,
+                           stimulus=sweep.hold_stimulus(hold))
+    assert sweep.main([str(TH22), "--corner", TT, "--hold-ns", "0.1"]) == 2
+    assert "shorter than" in capsys.readouterr().err
+
+
+# One vector of th22_1 with A high and B low holds either level, and with no
+# nodeset its DC point has X high. The rise arc through B and the fall arc
+# through A both start from it.
+def test_nodeset_picks_the_held_level_in_both_directions(tmp_path, corners, condition):
+    cell = sweep.read_cell(TH22)
+    rise = Arc("B", "X", "rise", (("A", 1), ("B", 0)))
+    fall = Arc("A", "X", "fall", (("A", 1), ("B", 0)))
+    assert sweep.initial_levels(rise) == sweep.initial_levels(fall) == {"A": 1, "B": 0}
+    for corner in (corners[TT], corners[SS]):
+        results = sweep.simulate(cell, corner, [{}], [rise, fall], condition, tmp_path)
+        assert results[0, rise.name].hold < 0.01
+        assert results[0, fall.name].hold > corner.vdd - 0.01
+
+
+def test_settled_fall_of_th24comp_through_a_is_slower_than_after_a_short_hold(tmp_path, corners, condition):
+    cell = sweep.read_cell(TH24COMP)
+    fall = [arc for arc in sweep.cell_arcs(cell) if arc.pin == "A" and arc.edge == "fall"]
+    assert len(fall) == 1
+    settled = sweep.simulate(cell, corners[TT], [{}], fall, condition, tmp_path)[0, fall[0].name].delay
+    held = sweep.simulate(cell, corners[TT], [{}], fall, condition, tmp_path,
+                          stimulus=sweep.hold_stimulus(0.7e-9))[0, fall[0].name].delay
+    assert settled > 1.03 * held
+
+
+@pytest.mark.parametrize("path", [TH24COMP, THXOR0], ids=["th24comp_1", "thxor0_1"])
+def test_doubled_settle_moves_no_settled_delay(tmp_path, corners, condition, path):
+    cell = sweep.read_cell(path)
+    arcs = sweep.cell_arcs(cell)
+    single = sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path)
+    double = sweep.simulate(cell, corners[TT], [{}], arcs, condition, tmp_path,
+                            stimulus=sweep.Stimulus(2 * sweep.EDGE_START, 2 * sweep.SETTLE))
+    assert len(single) == len(arcs) == 16
+    for arc in arcs:
+        assert double[0, arc.name].delay == pytest.approx(single[0, arc.name].delay, abs=0.5e-12)

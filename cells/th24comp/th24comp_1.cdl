@@ -31,5 +31,5 @@ XH0D hc D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * output inverter, pfet narrowed to balance the four-high reset stack
 XOUTN X z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XOUTP X z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XOUTP X z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
 .ENDS th24comp_1

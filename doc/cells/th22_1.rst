@@ -155,11 +155,10 @@ redraw.
 Balance rule
 ------------
 
-The cell has four arcs. A rise through A starts from A = B = 0 with X low,
-raises B (X must hold), then raises A. A fall through A starts from A = B = 1
-with X high, lowers B (X must hold), then lowers A. The B arcs are the same
-with the inputs exchanged. The ratio of an input is its rise delay over its
-fall delay.
+The cell has four arcs. The rise through A starts with A low, B high and X
+low, the fall through A with A high, B low and X high, and then A switches.
+The B arcs are the same with the inputs exchanged. The ratio of an input is
+its rise delay over its fall delay.
 
 The sweep derives these arcs from the cell's entry in ``cells/functions.toml``
 (threshold ``A B``). Every side state in which one input alone switches X
@@ -189,6 +188,20 @@ from the balance section of the site description. Delay is measured from input
 50 percent to output 50 percent and slew from 20 to 80 percent. The load is a
 plain capacitor on X, VNB and VGND are at 0 V, and VPB and VPWR are at the
 corner's supply. The aim is a ratio near 1.0 at tt with ss inside its band.
+
+Each arc starts from the DC operating point of its initial vector, in which the
+switching input is at its level before the edge and every other input at its
+level during the edge. A threshold gate holds in that vector, so it has two
+operating points, and the sweep takes the held one, with X low before a rise
+and high before a fall. The DC start is used because the floating nodes of a
+series stack drift while the gate holds, and a delay taken soon after the
+inputs settle depends on how long the gate has held. An NCL gate holds DATA
+for as long as its handshake takes, so the settled figure is the one given.
+The drift is largest in a four-high stack. The fall of th24comp_1 through A at
+tt takes 316.5 ps from DC, 306.7 ps after a hold of 6 ns and 297.2 ps after a
+hold of 0.7 ns.
+
+Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80``, alone and with ``--hold-ns 6`` or ``--hold-ns 0.7``
 
 Hand sizing
 -----------
@@ -279,14 +292,14 @@ Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 -
 =====  ============  =========  =========  =====  ====  ==============  ==============
 Arc    Corner        Rise (ps)  Fall (ps)  Ratio  Band  z in rise (ps)  z in fall (ps)
 =====  ============  =========  =========  =====  ====  ==============  ==============
-A->X   tt_025C_1v80  156.9      224.5      0.699  out   52.5            145.9
+A->X   tt_025C_1v80  157.7      226.7      0.696  out   53.4            148.1
 B->X   tt_025C_1v80  162.5      225.8      0.720  out   57.9            147.1
-A->X   ss_100C_1v60  224.6      320.2      0.701  in    76.6            195.2
+A->X   ss_100C_1v60  226.3      324.6      0.697  in    78.3            199.5
 B->X   ss_100C_1v60  231.9      323.1      0.718  in    84.2            197.8
 =====  ============  =========  =========  =====  ====  ==============  ==============
 
 The hand point misses the tt band. Both edges come later than the model says,
-the rising output by 58 to 65 ps and the falling output by 125 to 130 ps. The
+the rising output by 58 to 65 ps and the falling output by 127 to 130 ps. The
 last two columns give the delay from the input at 50 percent to z at 50 percent
 within the rise arc and the fall arc.
 
@@ -294,9 +307,9 @@ The z node carries about 2.5 fF, so the first stage settles within the
 0.204 ns input ramp and its delay is set by how far the input must swing
 before the stack conducts, not by its RC product. The hvt pfets reach that
 point later in the ramp than the nfets (t0 is 63 ps for the hvt pfet against
-35 ps for the nfet at tt), so z rises about 146 ps after the input while the
+35 ps for the nfet at tt), so z rises about 148 ps after the input while the
 model allows 53 to 57 ps. The Elmore model therefore places every tt ratio
-0.29 to 0.40 too high, and its sizing errs towards reset pfets that are too
+0.29 to 0.41 too high, and its sizing errs towards reset pfets that are too
 narrow. The trends agree, and narrower set nfets or wider reset pfets raise
 the ratio in both.
 
@@ -305,29 +318,29 @@ Grid
 
 Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XSETA=0.42,0.46,0.50,0.55 --grid XSETB=0.42,0.46,0.50,0.55 --grid XRSTA=0.8,0.9,1.0 --grid XRSTB=0.8,0.9,1.0``
 
-The grid has 144 points, none of them folded, and 139 of them meet both bands.
-The other five have XSETA at 0.55 um and XRSTA at 0.80 um, and their A ratio
-at tt falls below 0.8. The rows below are the points with equal widths in each
+The grid has 144 points, none of them folded, and 136 of them meet both bands.
+The other eight have XSETA at 0.50 or 0.55 um and XRSTA at 0.80 um, and their
+A ratio at tt falls below 0.8. The rows below are the points with equal widths in each
 stack.
 
 =====  =====  =====  =====  =====  =====  =====  =====  =======
 XSETA  XSETB  XRSTA  XRSTB  tt A   tt B   ss A   ss B   In band
 =====  =====  =====  =====  =====  =====  =====  =====  =======
-0.42   0.42   0.80   0.80   0.842  0.910  0.900  0.960  yes
-0.42   0.42   0.90   0.90   0.885  0.965  0.954  1.027  yes
-0.42   0.42   1.00   1.00   0.922  1.014  1.001  1.088  yes
-0.46   0.46   0.80   0.80   0.821  0.881  0.860  0.913  yes
-0.46   0.46   0.90   0.90   0.862  0.934  0.912  0.977  yes
-0.46   0.46   1.00   1.00   0.898  0.982  0.956  1.034  yes
-0.50   0.50   0.80   0.80   0.804  0.857  0.830  0.876  yes
-0.50   0.50   0.90   0.90   0.844  0.909  0.880  0.938  yes
-0.50   0.50   1.00   1.00   0.879  0.956  0.922  0.993  yes
-0.55   0.55   0.80   0.80   0.788  0.833  0.801  0.840  no
-0.55   0.55   0.90   0.90   0.827  0.884  0.849  0.899  yes
-0.55   0.55   1.00   1.00   0.862  0.929  0.890  0.951  yes
+0.42   0.42   0.80   0.80   0.837  0.910  0.893  0.960  yes
+0.42   0.42   0.90   0.90   0.879  0.965  0.945  1.027  yes
+0.42   0.42   1.00   1.00   0.915  1.014  0.991  1.088  yes
+0.46   0.46   0.80   0.80   0.816  0.881  0.853  0.913  yes
+0.46   0.46   0.90   0.90   0.857  0.934  0.904  0.977  yes
+0.46   0.46   1.00   1.00   0.892  0.982  0.947  1.034  yes
+0.50   0.50   0.80   0.80   0.799  0.857  0.824  0.876  no
+0.50   0.50   0.90   0.90   0.839  0.909  0.872  0.938  yes
+0.50   0.50   1.00   1.00   0.874  0.956  0.914  0.993  yes
+0.55   0.55   0.80   0.80   0.783  0.833  0.795  0.840  no
+0.55   0.55   0.90   0.90   0.823  0.884  0.842  0.899  yes
+0.55   0.55   1.00   1.00   0.856  0.929  0.882  0.951  yes
 =====  =====  =====  =====  =====  =====  =====  =====  =======
 
-The A arc is the limit. Its tt ratio never exceeds 0.922 on the grid, and it
+The A arc is the limit. Its tt ratio never exceeds 0.915 on the grid, and it
 reaches that value only with the set nfets at the 0.42 um minimum and the
 reset pfets at the 1.00 um unfolded maximum. The B arc runs 0.03 to 0.11 above
 the A arc at tt, and the ss ratios lie 0.01 to 0.08 above the tt ratios. The
@@ -347,18 +360,18 @@ Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 -
 =====  ============  =========  =========  =====  ====  ==============  ==============
 Arc    Corner        Rise (ps)  Fall (ps)  Ratio  Band  z in rise (ps)  z in fall (ps)
 =====  ============  =========  =========  =====  ====  ==============  ==============
-A->X   tt_025C_1v80  176.8      191.9      0.922  in    67.0            121.9
+A->X   tt_025C_1v80  177.5      193.9      0.915  in    67.7            123.9
 B->X   tt_025C_1v80  189.3      186.7      1.014  in    79.7            116.8
-A->X   ss_100C_1v60  266.3      266.7      0.998  in    104.6           157.3
-B->X   ss_100C_1v60  281.0      259.0      1.085  in    118.7           149.5
+A->X   ss_100C_1v60  267.8      271.0      0.988  in    106.1           161.6
+B->X   ss_100C_1v60  280.9      259.0      1.085  in    118.6           149.5
 =====  ============  =========  =========  =====  ====  ==============  ==============
 
 The Elmore model gives 1.322 (A) and 1.358 (B) at tt and 1.364 and 1.412 at ss
 for the same widths, for the reason given under the hand point.
 
 Narrow set nfets cost speed. With the set nfets at 0.65 um and the reset pfets
-at 1.00 um the tt ratios are 0.813 (A) and 0.864 (B), and the mean of rise and
-fall delay at tt is 176 ps for A and 179 ps for B, against 184 ps and 188 ps
+at 1.00 um the tt ratios are 0.809 (A) and 0.864 (B), and the mean of rise and
+fall delay at tt is 177 ps for A and 179 ps for B, against 186 ps and 188 ps
 at the chosen point.
 
 Command: ``python -m cellgen.sweep cells/th22/th22_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XSETA=0.65,XSETB=0.65,XRSTA=1.0,XRSTB=1.0``
@@ -378,23 +391,26 @@ Commands: ``signoff extract signoff/ncl.toml th22_1``, then
 Arc    Corner        Schematic  Extracted   Extracted   Extracted  Band
                      ratio      rise (ps)   fall (ps)   ratio
 =====  ============  =========  ==========  ==========  =========  ====
-A->X   tt_025C_1v80  0.922      225.5       248.7       0.907      in
-B->X   tt_025C_1v80  1.014      233.3       238.9       0.977      in
-A->X   ss_100C_1v60  0.998      352.0       358.1       0.983      in
-B->X   ss_100C_1v60  1.085      358.9       343.2       1.046      in
+A->X   tt_025C_1v80  0.915      226.4       251.6       0.900      in
+B->X   tt_025C_1v80  1.014      233.3       238.9       0.976      in
+A->X   ss_100C_1v60  0.988      354.3       364.1       0.973      in
+B->X   ss_100C_1v60  1.085      358.2       343.2       1.044      in
 =====  ============  =========  ==========  ==========  =========  ====
 
-The extracted ratios are 0.015 to 0.039 lower than the schematic ones, because
+The extracted ratios are 0.015 to 0.041 lower than the schematic ones, because
 the extracted netlist carries the junction capacitance of every source and
 drain and the wiring capacitance between nets, which the schematic lacks. The
 rise delays grow by 23 to 32 percent and the fall delays by 28 to 34 percent
 over the schematic. The added charge on z slows its rise through the hvt reset
-stack most. At tt, z rises 37 ps later in the fall arc of A than on the
+stack most. At tt, z rises 38 ps later in the fall arc of A than on the
 schematic but falls only 23 ps later in its rise arc.
 
 The earlier layout, with its four met1 straps, gave extracted ratios of 0.891
-(A) and 0.958 (B) at tt and 0.968 and 1.026 at ss, and delays 0.5 to 5 percent
-longer than those above, in the run of the same commands before the redraw.
+(A) and 0.958 (B) at tt and 0.968 and 1.026 at ss in a run of the same commands
+before the redraw, when each arc started 0.7 ns after its side input moved.
+With that start (``--hold-ns 0.7``) the current layout reads 0.907, 0.977,
+0.983 and 1.046, and the delays of the earlier layout were 0.5 to 5 percent
+longer.
 
 Sweep tool
 ----------
@@ -414,16 +430,28 @@ sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt unless
 ``--nfet-model`` or ``--pfet-model`` names another model.
 
 The control block loops over the width points with ``alterparam`` and
-``reset`` and over the four arcs with ``alter`` on the input sources, so one
+``reset`` and over the arcs with ``alter`` on the input sources, so one
 ngspice process serves a corner and both corners run side by side. Each arc is
-one transient with a maximum step of 5 ps. X must stay on the same side of
-50 percent while the side input moves. A failed measure, a transient that
-stops early, a side input that switches X or an ngspice error stops the sweep
-with the cell, corner, width point and arc named. The chosen point takes under
-a second at both corners, and the 144-point grid took 37 s.
+one transient with a maximum step of 5 ps. The sources hold the initial vector
+from 0 s, and the switching input moves at 0.8 ns. A ``.nodeset`` on X at the
+parameter ``held_level`` selects the held one of the two operating points. The
+rise arcs of a width point run first with ``held_level`` at 0 V and the fall
+arcs then at the supply, because each change of the parameter needs a
+``reset``. X must stay on its held side of 50 percent from 0 s to the edge,
+which also shows that the nodeset took. A failed measure, a transient that
+stops early, X off its held level or an ngspice error stops the sweep with the
+cell, corner, width point and arc named. The chosen point takes under a second
+at both corners, and the 144-point grid took 56 s.
+
+With ``--hold-ns T`` an arc starts instead from its start vector, which sets
+X. The side inputs move 0.1 ns into the transient and the switching input T
+later, so the drift of a holding gate can be measured. ``--hold-ns 0.7`` gives
+the stimulus of the sweep before it started from DC. Doubling both the time
+before the edge and the run after it moves no settled delay of thxor0_1 or
+th24comp_1 at tt by more than 0.5 ps (``tests/test_sweep.py``).
 
 A swept width is passed to the device as a parameter, while the netlist gives
 it as a literal. For a pfet of exactly 1.00 um, which lies on a model bin edge,
 the two can fall into neighbouring bins. The tt figures agree, but at ss the
 grid row of the chosen widths reads 0.003 above the chosen-point table
-(1.001 against 0.998 for A and 1.088 against 1.085 for B).
+(0.991 against 0.988 for A and 1.088 against 1.085 for B).

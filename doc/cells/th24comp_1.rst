@@ -65,7 +65,7 @@ sky130_fd_pr__pfet_01v8_hvt. Widths are in um.
    * - output
      - X = not z
      - XOUTN, XOUTP
-     - 0.65, 0.63
+     - 0.65, 0.59
      - inverter, pfet narrowed from the kit's 1.00
 
 Balance
@@ -77,71 +77,110 @@ rising side states (for A: C or D high, B low).
 Hand figures
 ~~~~~~~~~~~~
 
-The model is that of thxor0_1 with the output pfet at 0.63 um and the set
+The model is that of thxor0_1 with the output pfet at 0.59 um and the set
 stack node sab carrying four drains (C_s = Cd_n * 4 * 0.42). For z falling, A
 and B at z move z alone, and C and D at VGND also move sab. The reset order
-from VPWR is A, B, D, C. At tt C_z is 2.81 fF, C_X 10.29 fF, C_r 0.51 fF and
+from VPWR is A, B, D, C. At tt C_z is 2.77 fF, C_X 10.28 fF, C_r 0.51 fF and
 C_s 0.67 fF.
 
 =====  ======  ===========  ===========  ===========  ===========  =====
 Input  Corner  z fall (ps)  X rise (ps)  z rise (ps)  X fall (ps)  Ratio
 =====  ======  ===========  ===========  ===========  ===========  =====
-A      tt      36.0         120.0        105.1        42.6         1.057
-B      tt      36.0         120.0        101.3        42.6         1.084
-C      tt      40.2         120.0        82.6         42.6         1.281
-D      tt      40.2         120.0        93.8         42.6         1.175
-A      ss      42.9         166.3        148.8        50.2         1.052
-B      ss      42.9         166.3        143.3        50.2         1.081
-C      ss      48.2         166.3        115.8        50.2         1.292
-D      ss      48.2         166.3        132.3        50.2         1.175
+A      tt      35.5         128.1        103.9        42.5         1.117
+B      tt      35.5         128.1        100.1        42.5         1.146
+C      tt      39.7         128.1        81.4         42.5         1.354
+D      tt      39.7         128.1        92.7         42.5         1.241
+A      ss      42.3         177.4        147.2        50.1         1.114
+B      ss      42.3         177.4        141.7        50.1         1.146
+C      ss      47.6         177.4        114.2        50.1         1.369
+D      ss      47.6         177.4        130.7        50.1         1.244
 =====  ======  ===========  ===========  ===========  ===========  =====
 
 The model ranks the inputs as ngspice does (C, D, B, A from highest ratio to
-lowest) and reads 0.10 to 0.16 high at tt.
+lowest) and reads 0.11 to 0.22 high at tt.
 
 Simulated sizing
 ~~~~~~~~~~~~~~~~
+
+Every arc starts from DC (th22_1, section Balance rule). The set nfets stay at
+0.42 um and the reset pfets at 1.00 um, and the output pfet is swept.
 
 Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XOUTP=0.54:0.72:0.03``
 
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
 XOUTP  tt A   tt B   tt C   tt D   ss A   ss B   ss C   ss D   In band
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
-0.54   0.997  1.016  1.301  1.155  1.039  1.042  1.365  1.212  no
-0.57   0.965  0.984  1.256  1.119  1.010  1.013  1.324  1.179  no
-0.60   0.935  0.954  1.214  1.085  0.975  0.978  1.274  1.139  yes
-0.63   0.909  0.927  1.177  1.054  0.944  0.948  1.231  1.105  yes
-0.66   0.885  0.903  1.143  1.027  0.918  0.922  1.194  1.075  yes
-0.69   0.864  0.881  1.113  1.003  0.895  0.898  1.161  1.049  yes
-0.72   0.844  0.861  1.086  0.980  0.874  0.878  1.131  1.025  yes
+0.54   0.945  0.994  1.321  1.172  0.969  1.022  1.397  1.240  no
+0.57   0.915  0.962  1.275  1.136  0.943  0.994  1.355  1.207  no
+0.60   0.887  0.933  1.233  1.101  0.911  0.960  1.305  1.167  yes
+0.63   0.862  0.907  1.195  1.071  0.883  0.931  1.262  1.133  yes
+0.66   0.840  0.884  1.161  1.043  0.859  0.906  1.224  1.103  yes
+0.69   0.820  0.863  1.131  1.019  0.838  0.883  1.191  1.076  yes
+0.72   0.802  0.844  1.103  0.996  0.818  0.863  1.161  1.052  yes
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
 
-0.63 um is the widest output pfet that keeps every tt ratio at 0.9 or more,
-and it is in the netlist.
+The output pfet moves every ratio together, and the spread between A, at VPWR
+in the reset stack, and C, at z, stays. At tt the C ratio is 1.38 to 1.40
+times the A ratio, while the 0.9 aim and the 1.25 band edge leave a factor of
+1.39. A step of 0.01 um shows where the two limits pass.
+
+Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XOUTP=0.55:0.61:0.01``
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =======
+XOUTP  tt A   tt B   tt C   tt D   ss A   ss B   ss C   ss D   In band
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =======
+0.55   0.935  0.984  1.307  1.161  0.958  1.011  1.379  1.227  no
+0.56   0.925  0.973  1.291  1.148  0.955  1.007  1.374  1.222  no
+0.57   0.915  0.962  1.275  1.136  0.943  0.994  1.355  1.207  no
+0.58   0.905  0.952  1.260  1.124  0.932  0.983  1.338  1.193  no
+0.59   0.896  0.942  1.246  1.112  0.921  0.971  1.321  1.180  yes
+0.60   0.887  0.933  1.233  1.101  0.911  0.960  1.305  1.167  yes
+0.61   0.878  0.924  1.220  1.091  0.901  0.950  1.290  1.155  yes
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =======
+
+No output pfet meets both the aim and the band. At 0.58 um A reads 0.905 and
+C 1.260, and at 0.59 um A reads 0.896 and C 1.246. 0.59 um is the narrowest
+output pfet inside the band, so its A ratio comes nearest to the aim, and it is
+in the netlist. Against a start 0.7 ns after the side inputs move
+(``--hold-ns 0.7``), the DC start lowers the A ratio at tt by 0.049, because
+the fall through A takes 19 ps longer.
+
+Wider set nfets at VGND bring A and C closer. With XSETC and XSETD at 0.58 um
+and the output pfet at 0.54 um, the tt ratios are 0.906 to 1.246 and the ss
+ratios 0.913 to 1.295, which meets both the aim and the bands. The point is
+recorded but not taken, because it changes the set network, whose nfets are
+at the 0.42 um minimum in every cell so far.
+
+Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XSETC+XSETD=0.42,0.50,0.58,0.65 --grid XOUTP=0.54:0.63:0.03``
 
 Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --node z``
 
 =====  ============  =========  =========  =====  ====  ==============  ==============
 Arc    Corner        Rise (ps)  Fall (ps)  Ratio  Band  z in rise (ps)  z in fall (ps)
 =====  ============  =========  =========  =====  ====  ==============  ==============
-A->X   tt_025C_1v80  272.1      299.4      0.909  in    95.9            207.0
-B->X   tt_025C_1v80  275.5      297.3      0.927  in    97.3            204.8
-C->X   tt_025C_1v80  262.5      223.1      1.177  in    86.1            131.3
-D->X   tt_025C_1v80  284.8      270.2      1.054  in    105.5           177.8
-A->X   ss_100C_1v60  417.2      441.7      0.944  in    142.6           289.3
-B->X   ss_100C_1v60  422.6      445.7      0.948  in    144.5           293.3
-C->X   ss_100C_1v60  406.7      330.3      1.231  in    133.9           178.3
-D->X   ss_100C_1v60  445.4      403.1      1.105  in    166.6           250.8
+A->X   tt_025C_1v80  283.5      316.5      0.896  in    95.9            224.5
+B->X   tt_025C_1v80  286.9      304.4      0.942  in    97.3            212.5
+C->X   tt_025C_1v80  275.5      221.0      1.246  in    87.6            129.8
+D->X   tt_025C_1v80  298.1      268.0      1.112  in    107.2           176.2
+A->X   ss_100C_1v60  438.5      476.2      0.921  in    142.6           324.6
+B->X   ss_100C_1v60  444.1      457.3      0.971  in    144.6           305.8
+C->X   ss_100C_1v60  431.9      327.0      1.321  in    137.6           176.0
+D->X   ss_100C_1v60  471.6      399.7      1.180  in    171.2           248.3
 =====  ============  =========  =========  =====  ====  ==============  ==============
 
-The slowest arc is the fall through A at 299.4 ps at tt.
+The slowest arc is the fall through A at 316.5 ps at tt.
 
 Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XRSTA=2.0,XRSTB=2.0 --grid XOUTP=0.63:0.87:0.06``
 
 With two 1.00 um fingers at the two reset positions next to VPWR the tool
 chooses XOUTP = 0.87 um, and the slowest tt arc becomes the fall through A at
-260.9 ps, 13 percent faster. Its ratios are 0.920 to 1.115 at tt and 0.977 to
-1.196 at ss. As for thxor0_1, the folded rows do not fit the template.
+277.8 ps, 12 percent faster. Its ratios are 0.873 to 1.134 at tt and 0.914 to
+1.227 at ss, so A misses the 0.9 aim there. On the same grid 0.81 um is the
+widest output pfet that meets it, with an A ratio of 0.902 at tt, and its
+slowest tt arc is the fall through A at 275.3 ps. As for thxor0_1, the folded
+rows do not fit the template.
+
+Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XRSTA=2.0,XRSTB=2.0,XOUTP=0.81``
 
 Transistor order
 ----------------

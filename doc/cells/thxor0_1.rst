@@ -82,8 +82,8 @@ Balance
 
 The arcs, the ratio bands and the measurement follow th22_1 (th22_1, section
 Balance rule). AB + CD gives each input three rising side states (for A: B
-high, with C and D not both high), and each fall starts from the state that
-set X. The sweep takes the slowest side state of each edge.
+high, with C and D not both high) and one falling side state, in which the
+input alone is high. The sweep takes the slowest side state of each edge.
 
 Hand figures
 ~~~~~~~~~~~~
@@ -126,7 +126,7 @@ D      ss      43.3         158.9        144.5        50.2         1.039
 
 Both the model and ngspice give A, the input at z in the reset stack, the
 highest ratio and C, the input at VPWR, the lowest, but they order B and D
-differently. The model reads 0.04 to 0.17 high at tt and gives both delays at
+differently. The model reads 0.03 to 0.17 high at tt and gives both delays at
 about half of the simulated ones, for the reason found on th22_1: z settles
 inside the 0.204 ns input ramp.
 
@@ -134,45 +134,48 @@ Simulated sizing
 ~~~~~~~~~~~~~~~~
 
 Every figure here comes from ngspice through the sweep tool on the schematic
-in ``cells/thxor0/thxor0_1.cdl``. The set nfets stay at 0.42 um and the reset
-pfets at the unfolded maximum of 1.00 um, and the output pfet is swept.
+in ``cells/thxor0/thxor0_1.cdl``, with every arc started from DC (th22_1,
+section Balance rule). The set nfets stay at 0.42 um and the reset pfets at
+the unfolded maximum of 1.00 um, and the output pfet is swept.
 
 Command: ``python -m cellgen.sweep cells/thxor0/thxor0_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --grid XOUTP=0.57:0.75:0.03``
 
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
 XOUTP  tt A   tt B   tt C   tt D   ss A   ss B   ss C   ss D   In band
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
-0.57   1.285  1.024  0.990  1.029  1.363  1.079  1.042  1.069  no
-0.60   1.242  0.991  0.961  1.000  1.313  1.040  1.008  1.035  yes
-0.63   1.205  0.961  0.934  0.973  1.269  1.007  0.978  1.005  yes
-0.66   1.171  0.935  0.911  0.949  1.232  0.977  0.952  0.980  yes
-0.69   1.140  0.911  0.890  0.928  1.198  0.951  0.929  0.957  yes
-0.72   1.112  0.890  0.871  0.909  1.168  0.928  0.909  0.936  yes
-0.75   1.087  0.870  0.853  0.891  1.140  0.907  0.891  0.918  yes
+0.57   1.302  1.015  0.983  1.039  1.390  1.054  1.041  1.084  no
+0.60   1.260  0.983  0.954  1.009  1.340  1.016  1.008  1.050  no
+0.63   1.222  0.954  0.928  0.982  1.296  0.984  0.979  1.020  yes
+0.66   1.188  0.928  0.905  0.959  1.258  0.955  0.953  0.994  yes
+0.69   1.157  0.905  0.884  0.937  1.224  0.930  0.931  0.971  yes
+0.72   1.129  0.883  0.866  0.918  1.194  0.907  0.911  0.950  yes
+0.75   1.104  0.864  0.848  0.900  1.166  0.887  0.892  0.932  yes
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
 
 The spread between the inputs is set by the reset stack, and the output pfet
 moves every ratio together. 0.66 um is the widest output pfet that keeps every
-tt ratio at 0.9 or more, the aim for a four-high reset stack, so it drives the
-largest load that the bands allow. It is in the netlist.
+tt ratio at 0.9 or more, the aim for a four-high reset stack, and the ratio of
+C, the lowest, is 0.905 there. It drives the largest load that the bands and
+the aim allow, and it is in the netlist. Against a start 0.7 ns after the side
+inputs move, the DC start changes no tt ratio at 0.66 um by more than 0.017.
 
 Command: ``python -m cellgen.sweep cells/thxor0/thxor0_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --node z``
 
 =====  ============  =========  =========  =====  ====  ==============  ==============
 Arc    Corner        Rise (ps)  Fall (ps)  Ratio  Band  z in rise (ps)  z in fall (ps)
 =====  ============  =========  =========  =====  ====  ==============  ==============
-A->X   tt_025C_1v80  263.0      224.7      1.171  in    84.9            132.5
-B->X   tt_025C_1v80  257.3      275.3      0.935  in    78.2            182.5
-C->X   tt_025C_1v80  279.1      306.3      0.911  in    102.3           213.6
-D->X   tt_025C_1v80  293.2      308.8      0.949  in    116.0           216.0
-A->X   ss_100C_1v60  409.8      332.7      1.232  in    133.1           180.1
-B->X   ss_100C_1v60  401.0      410.4      0.977  in    121.0           257.3
-C->X   ss_100C_1v60  437.0      458.9      0.952  in    162.4           306.0
-D->X   ss_100C_1v60  455.1      464.6      0.980  in    180.3           311.5
+A->X   tt_025C_1v80  266.9      224.7      1.188  in    85.8            132.5
+B->X   tt_025C_1v80  260.3      280.5      0.928  in    78.1            187.8
+C->X   tt_025C_1v80  282.5      312.1      0.905  in    103.3           219.4
+D->X   tt_025C_1v80  296.0      308.8      0.959  in    116.4           216.0
+A->X   ss_100C_1v60  418.6      332.7      1.258  in    134.2           180.1
+B->X   ss_100C_1v60  402.6      421.5      0.955  in    116.3           268.4
+C->X   ss_100C_1v60  445.5      467.3      0.953  in    164.8           314.4
+D->X   ss_100C_1v60  461.8      464.5      0.994  in    181.0           311.4
 =====  ============  =========  =========  =====  ====  ==============  ==============
 
-The slowest arc is the fall through D at 308.8 ps at tt, with the fall through
-C 2.5 ps behind. Rises through C and D are 16 to 36 ps slower than through A
+The slowest arc is the fall through C at 312.1 ps at tt, with the fall through
+D 3.3 ps behind. Rises through C and D are 16 to 36 ps slower than through A
 and B.
 
 Faster point
@@ -184,7 +187,7 @@ output pfet, shorten the slowest arc by 11 percent.
 Command: ``python -m cellgen.sweep cells/thxor0/thxor0_1.cdl --corner tt_025C_1v80 --corner ss_100C_1v60 --set XRSTC=2.0,XRSTD=2.0 --grid XOUTP=0.66:0.90:0.06``
 
 The tool chooses XOUTP = 0.90 um. Its slowest tt arc is the rise through D at
-275.3 ps, and its ratios are 0.942 to 1.125 at tt and 1.011 to 1.214 at ss.
+277.6 ps, and its ratios are 0.933 to 1.144 at tt and 0.995 to 1.243 at ss.
 The folded pfets give the p row two more slots than the n row, which the
 template does not draw, so the point is not taken.
 

@@ -264,23 +264,24 @@ def _pwl(arc, pin, vdd, stimulus, tstop, ramp):
     after = 1 - before if pin == arc.pin else dict(arc.side_state)[pin]
     begin = stimulus.edge if pin == arc.pin or stimulus.settled else stimulus.side
     points = (0.0, before, begin, before, begin + ramp, after, tstop, after)
-    return [f"{value * vdd:g}" if index % 2 else f"{value:.6g}" for index, value in enumerate(points)]
+    return [f"{value * vdd:g}" if index % 2 else f"{value:.12g}" for index, value in enumerate(points)]
 
 
-def _measure_lines(arc, vdd, edge, node=None):
+# echo prints six digits, so ngspice works out how far short of tstop the run ended
+def _measure_lines(arc, vdd, edge, tstop, node=None):
     input_edge = "rise" if arc.level(arc.pin) == 0 else "fall"
     low, high = (0.2 * vdd, 0.8 * vdd) if arc.edge == "rise" else (0.8 * vdd, 0.2 * vdd)
     extreme = "max" if arc.edge == "rise" else "min"
     pin, output = arc.pin.lower(), arc.output.lower()
     return [
         f"meas tran delay trig v({pin}) val={vdd / 2:g} {input_edge}=1"
-        f" targ v({output}) val={vdd / 2:g} td={edge:g} {arc.edge}=1",
-        f"meas tran slew trig v({output}) val={low:g} td={edge:g} {arc.edge}=1"
-        f" targ v({output}) val={high:g} td={edge:g} {arc.edge}=1",
-        f"meas tran hold {extreme} v({output}) from=0 to={edge:g}",
-        "let tend = time[length(time)-1]",
+        f" targ v({output}) val={vdd / 2:g} td={edge:.12g} {arc.edge}=1",
+        f"meas tran slew trig v({output}) val={low:g} td={edge:.12g} {arc.edge}=1"
+        f" targ v({output}) val={high:g} td={edge:.12g} {arc.edge}=1",
+        f"meas tran hold {extreme} v({output}) from=0 to={edge:.12g}",
+        f"let left = {tstop:.12g} - time[length(time)-1]",
     ] + ([f"meas tran node trig v({pin}) val={vdd / 2:g} {input_edge}=1"
-          f" targ v(xdut.{node.lower()}) val={vdd / 2:g} td={edge:g} cross=1"] if node else [])
+          f" targ v(xdut.{node.lower()}) val={vdd / 2:g} td={edge:.12g} cross=1"] if node else [])
 
 
 def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=None, stimulus=Stimulus()):
@@ -310,7 +311,7 @@ def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=No
             nodes.append(pin.lower())
     deck.append(f"vsupply vpwr 0 {corner.vdd:g}")
     for pin in cell.inputs:
-        deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {tstop:g} 0)")
+        deck.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {tstop:.12g} 0)")
     deck.append(f"xdut {' '.join(nodes)} {cell.name}")
     deck.append(f"cload {cell.output.lower()} 0 {condition.load:g}")
     deck += nodeset_lines(cell.output.lower(), level)
@@ -327,10 +328,10 @@ def write_deck(cell, corner, arcs, points, condition, run_dir, pdk=None, node=No
             for pin in cell.inputs:
                 values = _pwl(arc, pin, vdd, stimulus, tstop, condition.ramp)
                 deck.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(values)} ]")
-            deck.append(f"tran {PRINT_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
-            deck += _measure_lines(arc, vdd, stimulus.edge, node)
+            deck.append(f"tran {PRINT_STEP:g} {tstop:.12g} 0 {MAX_STEP:g}")
+            deck += _measure_lines(arc, vdd, stimulus.edge, tstop, node)
             deck.append(f"echo {MARK} point={index} arc={number}"
-                        " delay=$&delay slew=$&slew hold=$&hold end=$&tend" + (" node=$&node" if node else ""))
+                        " delay=$&delay slew=$&slew hold=$&hold left=$&left" + (" node=$&node" if node else ""))
             deck.append("destroy all")
     deck += [".endc", ".end", ""]
     return write_spice_deck(run_dir, deck)
@@ -369,9 +370,9 @@ def parse_results(output, cell, corner, arcs, points, condition, node=None, stim
                 errors = "; ".join(ngspice_errors(output)) or "no result line"
                 raise SweepError(f"{where}: ngspice stopped ({errors})")
             try:
-                end = read_number(fields, "end", where)
-                if end < tstop - PRINT_STEP:
-                    raise SweepError(f"{where}: transient stopped at {end:g} s of {tstop:g} s")
+                left = read_number(fields, "left", where)
+                if left > PRINT_STEP:
+                    raise SweepError(f"{where}: transient stopped {left:g} s before its end at {tstop:g} s")
                 hold = read_number(fields, "hold", where)
                 check_hold(arc, hold, corner.vdd, where)
                 delay = read_number(fields, "delay", where)

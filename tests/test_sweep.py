@@ -251,18 +251,38 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("output, message", [
-    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 end=nonsense\n", "unreadable 'end'"),
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 left=nonsense\n", "unreadable 'left'"),
     ("@sweep point=0 arc\n", "garbled"),
     ("@sweep point=zero arc=0\n", "garbled"),
     ("Circuit: rc\n", r"arc A->X rise: ngspice stopped"),
-    ("@sweep point=0 arc=0 delay= slew=5e-11 hold=0 end=1\n", "measure 'delay' failed"),
-    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 end=1e-9\n", "transient stopped"),
-    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold= end=1\n", "measure 'hold' failed"),
+    ("@sweep point=0 arc=0 delay= slew=5e-11 hold=0 left=0\n", "measure 'delay' failed"),
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0 left=1e-9\n", "transient stopped 1e-09 s before"),
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold= left=0\n", "measure 'hold' failed"),
+    ("@sweep point=0 arc=0 delay=1e-10 slew=5e-11 hold=0\n", "measure 'left' failed"),
 ])
 def test_garbled_output_fails(tmp_path, corners, condition, output, message):
     cell = write_cell(tmp_path, RC_CELL)
     with pytest.raises(SweepError, match=message):
         sweep.parse_results(output, cell, corners[TT], FOLLOWER_ARCS, [{}], condition)
+
+
+def test_transient_may_end_one_print_step_short(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, RC_CELL)
+    line = "@sweep point=0 arc={} delay=1e-10 slew=5e-11 hold={} left={}\n"
+    ended = line.format(0, 0, "1e-12") + line.format(1, 1.8, "-1e-21")
+    results = sweep.parse_results(ended, cell, corners[TT], FOLLOWER_ARCS, [{}], condition)
+    assert len(results) == 2
+    short = line.format(0, 0, "0") + line.format(1, 1.8, "1.1e-12")
+    with pytest.raises(SweepError, match=r"arc A->X fall: transient stopped 1.1e-12 s before"):
+        sweep.parse_results(short, cell, corners[TT], FOLLOWER_ARCS, [{}], condition)
+
+
+# six digits of a 1 us run are 10 ps apart
+def test_a_long_hold_runs_to_its_end(tmp_path, corners, condition):
+    cell = write_cell(tmp_path, RC_CELL)
+    results = sweep.simulate(cell, corners[TT], [{}], FOLLOWER_ARCS, condition, tmp_path,
+                             stimulus=sweep.hold_stimulus(1.0003e-6))
+    assert len(results) == 2
 
 
 def test_ngspice_error_names_the_arc(tmp_path, corners, condition):

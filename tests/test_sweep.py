@@ -291,8 +291,8 @@ def test_ngspice_error_names_the_arc(tmp_path, corners, condition):
         sweep.simulate(cell, corners[TT], [{}], INVERTER_ARCS, condition, tmp_path)
 
 
-# The buffer's X follows A, so the DC point of A=1 B=0 has X high whatever the
-# nodeset asks, and after the hold X rises with A.
+# the buffer's X follows A, so the DC point of A=1 B=0 has X high whatever the
+# nodeset asks, and after the hold X rises with A
 @pytest.mark.parametrize("stimulus", [sweep.Stimulus(), sweep.hold_stimulus(0.7e-9)], ids=["dc", "hold"])
 def test_output_off_its_held_level_names_the_arc(tmp_path, corners, condition, stimulus):
     cell = write_cell(tmp_path, BUFFER_CELL)
@@ -502,9 +502,8 @@ def test_hold_shorter_than_the_ramp_fails(tmp_path, corners, condition, capsys):
     assert "shorter than" in capsys.readouterr().err
 
 
-# One vector of th22_1 with A high and B low holds either level, and with no
-# nodeset its DC point has X high. The rise arc through B and the fall arc
-# through A both start from it.
+# with A high and B low th22_1 holds either level, and without a nodeset its DC
+# point has X high, so the rise through B shows that the nodeset took
 def test_nodeset_picks_the_held_level_in_both_directions(tmp_path, corners, condition):
     cell = sweep.read_cell(TH22)
     rise = Arc("B", "X", "rise", (("A", 1), ("B", 0)))

@@ -197,11 +197,11 @@ and high before a fall. The DC start is used because the floating nodes of a
 series stack drift while the gate holds, and a delay taken soon after the
 inputs settle depends on how long the gate has held. An NCL gate holds DATA
 for as long as its handshake takes, so the settled figure is the one given.
-The drift is largest in a four-high stack. The fall of th24comp_1 through A at
-tt takes 316.5 ps from DC, 306.7 ps after a hold of 6 ns and 297.2 ps after a
-hold of 0.7 ns.
+The drift is largest in a four-high stack, and it is slow. The fall of
+th24comp_1 through A at tt takes 316.5 ps from DC, 315.0 ps after a hold of
+1 us, 306.7 ps after 6 ns and 297.2 ps after 0.7 ns.
 
-Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80``, alone and with ``--hold-ns 6`` or ``--hold-ns 0.7``
+Command: ``python -m cellgen.sweep cells/th24comp/th24comp_1.cdl --corner tt_025C_1v80``, alone and with ``--hold-ns 1000``, ``--hold-ns 6`` or ``--hold-ns 0.7``
 
 Hand sizing
 -----------

@@ -78,16 +78,16 @@ in this repository. The architecture now carries every fix.
      - * ``tests/test_model_bins.py`` holds every CDL width and finger in
          ``cells/*/*.cdl`` to a model bin of libs.tech/combined and refuses a
          0.36 um nfet. Now, in part.
-       * signoff's logic and arcs runs on the cells come with the Liberty
-         part.
+       * signoff's logic and arcs runs on th22_1 at tt and ss, now. The
+         other cells join them with their layout.
    * - 2
      - ORFS synthesis reads Liberty with ``-wb`` and stops on the statetable's
        internal node ("Can't resolve wire name IQ in th22_1"), so no block can
        be routed.
      - high
      - IQ is declared as ``pin (IQ) { direction : internal ; }``.
-     - * A test that runs ORFS's two read_liberty lines and OpenSTA on
-         ``lib/*.lib`` comes with the Liberty part.
+     - * ``tests/test_liberty_reads.py`` runs ORFS's two read_liberty lines
+         and OpenSTA on ``lib/*.lib``, now.
        * ``make block`` comes with the routed block.
    * - 3
      - Loading the combined models through ``.lib sky130.lib.spice`` costs
@@ -101,9 +101,10 @@ in this repository. The architecture now carries every fix.
        The 18 sessions are counted and the count is printed.
      - * The direct model loading is used now by the schematic sizing sweep
          (``cellgen/sweep.py``, ``tests/test_sweep.py``).
-       * The characterisation stage with its printed time, and the test that
-         holds the 10 ps step to a 1 ps run within 0.5 ps at one point, come
-         with the Liberty part.
+       * ``make lib`` prints the session count and the stage time, now.
+       * ``tests/test_characterise.py`` holds the delays of the 10 ps step to
+         a 1 ps run within 0.5 ps at the balance point, now. The fall slews
+         miss that bound by 0.04 ps, a listed miss (plan:char:step).
    * - 4
      - On threshold gates a rise through A needs B high and a fall needs B
        low, so groups split by ``when`` each hold one edge. Balance then finds
@@ -113,9 +114,11 @@ in this repository. The architecture now carries every fix.
        the slowest rise against the slowest fall. An edge without a partner
        is reported as one-sided and not judged. The project's Liberty writes
        one group per pin and sense.
-     - * Unit tests with split groups in both orders and the rise_doubled
-         fault come with the balance check.
-       * The one-group Liberty comes with the Liberty part.
+     - * Unit tests with split groups in both orders come with the balance
+         check, which must also catch rise_doubled.
+       * The characteriser writes one group per pin and sense, now.
+       * rise_doubled is planted on th22_1's tt Liberty and signoff's arcs
+         check catches it, now.
    * - 5
      - The balance point is a grid point in only 5 of 414 kit cells (the load
        axis of xor2_1 has 6.20 and 14.35 fF either side of it), and inline
@@ -189,7 +192,7 @@ in this repository. The architecture now carries every fix.
      - low
      - The model follows the statetable. X goes to 1 when the set function is
        true, to 0 when every input is 0, and holds otherwise.
-     - signoff's logic run at tt and ss comes with the Liberty part.
+     - signoff's logic run on th22_1 at tt and ss, now.
    * - 12
      - A ratio of 0.8 at tt needs the four reset pfets of thxor0_1 near
        1.2 um, folded into two fingers. The cell grows to about 15 sites,
@@ -305,8 +308,8 @@ kit's GDS.
        needs no folding, and the chosen point is also simulated on the
        extracted netlist: 0.891 and 0.958 at tt, 0.968 and 1.026 at ss.
      - The extracted figures in the th22_1 sizing notes, now. The balance
-       bench on the extracted netlist comes with the Liberty part (pending
-       row ncl:spec:balance).
+       bench on the extracted netlist (Benches, section Balance) reads
+       0.900 and 0.976 at tt and 0.973 and 1.044 at ss, now.
    * - 2
      - A four-high hvt reset stack (thxor0_1) needs 1.65 um pfets for 0.8 at
        tt and 2.205 um for the 0.9 aim, that is three fingers, where
@@ -436,7 +439,8 @@ Cases from the sizing and layout of thxor0_1 and th24comp_1
 
 These cases were worked while sizing and ordering the two four-input cells.
 The first four came from a schematic sizing study of thxor0_1 and were each
-run again on the committed schematics. The sweeps named here are in the notes
+run again on the committed schematics, and once more after the sweep began
+to start every arc from DC. The sweeps named here are in the notes
 of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
 
 .. list-table::
@@ -455,16 +459,21 @@ of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
        drawn: the ten gate contacts must share one row between y 0.93 and
        1.165 um at 0.48 um pitch, which needs 12 sites.
      - medium
-     - The reset pfets are 1.00 um and unfolded. The output pfet is the
-       widest that keeps every tt ratio at 0.9 or more: 0.66 um in thxor0_1
-       and 0.63 um in th24comp_1. The site count waits for the layout.
+     - The reset pfets are 1.00 um and unfolded. From a DC start the output
+       pfet is 0.66 um in thxor0_1, the widest that keeps every tt ratio at
+       0.9 or more, and 0.59 um in th24comp_1, where no width meets both the
+       0.9 aim on A and the 1.25 band on C: 0.59 um gives A 0.896 and C
+       1.246 at tt. Set nfets C and D at 0.58 um with a 0.54 um output pfet
+       meet both and are recorded, not taken. The site count waits for the
+       layout.
      - * The output pfet grids and the chosen points of both cells, at tt
          and ss.
        * The layout, with its width, comes with case 5.
    * - 2
      - Two 1.00 um fingers at the two reset positions next to VPWR, with a
-       wider output pfet, shorten the slowest tt arc from 308.8 to 275.3 ps
-       in thxor0_1 and from 299.4 to 260.9 ps in th24comp_1.
+       wider output pfet, shorten the slowest tt arc from a DC start from
+       312.1 to 277.6 ps in thxor0_1 and from 316.5 to 277.8 ps in
+       th24comp_1.
      - low
      - Not taken. The fingers give the p row two more slots than the n row,
        which the template does not draw, and the cell would grow by two
@@ -472,21 +481,22 @@ of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
      - The sweeps with ``--set`` on the two top reset pfets in each cell's
        notes.
    * - 3
-     - The slowest arc is not the arc through A. In thxor0_1 it is the fall
-       through D (308.8 ps at tt), in th24comp_1 the fall through A
-       (299.4 ps), and rises through C and D in thxor0_1 run 16 to 36 ps
-       behind those through A and B.
+     - The slowest arc is not the arc through A. From a DC start it is the
+       fall through C in thxor0_1 (312.1 ps at tt) and the fall through A in
+       th24comp_1 (316.5 ps), and rises through C and D in thxor0_1 run 16
+       to 36 ps behind those through A and B.
      - low
      - The slowest arc is the one compared with the kit's cell.
      - The comparison with a22o_1 and o22a_1 comes with the kit comparison
        bench (plan:bench:kitcompare).
    * - 4
-     - The output pfets of 0.66 and 0.63 um drive a rising X more weakly
+     - The output pfets of 0.66 and 0.59 um drive a rising X more weakly
        than the kit's 1.00 um, more so at large loads.
      - medium
-     - Not built yet. The Liberty tables and the datasheets will show the
-       drive up to the kit's largest _1 load beside a22o_1.
-     - The Liberty part (plan:view:liberty, plan:view:datasheet).
+     - Not built yet. The Liberty tables of the two cells, which come with
+       their layout, and the datasheets will show the drive up to the kit's
+       largest _1 load beside a22o_1.
+     - plan:cell:thxor0_1, plan:cell:th24comp_1 and plan:view:datasheet.
    * - 5
      - No wiring of either order was found that keeps four of the six inner
        met1 tracks free, as ``make cells`` requires. Only one li1 track runs between the
@@ -689,3 +699,96 @@ covering column is part of ``make test`` unless it says otherwise.
      - The test cell passed ``signoff run --only drc,abutment`` after the
        change, in a separate configuration run once while the template was
        written. That run is not part of CI.
+
+Cases from the characterisation of th22_1
+-----------------------------------------
+
+These cases were found while the characteriser, the Liberty and the Verilog
+model of th22_1 were built and run against sign-off. Every run named in the
+covering column is part of ``make test`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - At ngspice's default gmin of 1e-12 S the conductances that it adds to
+       every node draw more than the cell does: th22_1 at tt with every
+       input low reads 12.5 pW, against 2.7 pW at 1e-15 S. A Liberty built
+       so would show our cells four times as leaky as the kit's.
+     - medium
+     - Leakage points are solved at gmin 1e-15 S. A ``reset`` drops the
+       option, so it is set again after each one.
+     - signoff's arcs check, which prints both figures for each sampled
+       state and passes on the 1e-15 S one.
+   * - 2
+     - The fall slews at small loads move by more than 0.5 ps between the
+       10 ps maximum step and a 1 ps run: the fall through B at the balance
+       point reads 70.68 and 70.14 ps. ngspice already takes the maximum
+       step across the fast fall, so reltol 1e-4 and trtol 1 change nothing,
+       and the measure interpolates linearly between those points. Delays
+       agree within 0.5 ps.
+     - low
+     - None yet. A smaller step costs time in proportion, against the
+       characterisation budget. The difference is 0.8 percent, inside
+       sign-off's 5 percent.
+     - ``tests/test_characterise.py``: the delays pass; the slews stand as
+       an expected failure, and the pending row plan:char:step.
+   * - 3
+     - Sign-off's arcs check applies each input vector and holds it for a
+       time (``step_ns``) before the edge, while the Liberty starts from DC.
+       For th22_1's fall through A at tt (0.6507 ns, 3.415 fF) the table
+       gives 401.9 ps and sign-off 398.8 ps with its default hold, and
+       400.0 ps with ``step_ns = 20``, so the hold governs the drift. A
+       four-high stack drifts by 3 to 4 percent (plan case 22).
+     - medium
+     - th22_1's stacks are two high and sign-off's default hold is close
+       enough, so no ``step_ns`` is set. th24comp_1 and thxor0_1 are
+       compared again before their characterisation, and ``step_ns`` is set
+       or a pending row whose reason starts with 'tool:' is written.
+     - The comparison runs named in Characterisation, section Against
+       sign-off's own simulation, not part of CI. signoff's arcs check on
+       every cell, in CI.
+   * - 4
+     - ORFS's whitebox read (``read_liberty ... -wb -ignore_miss_func``)
+       prints ``Ignoring cell th22_1 with missing function on output IQ.``
+       and keeps th22_1 as the black box of the first read, because Yosys
+       reads no statetable. It prints the same for the kit's clock gates.
+       The only form that reads cleanly gives IQ a function of itself, which
+       is a loop, and ORFS's cellmatch step then fails to evaluate X.
+     - note
+     - The statetable form stays, and the line is a known message with its
+       reason. A structural netlist of two th22_1 keeps both instances
+       through ``synth``, and ``check`` reports no problem.
+     - ``tests/test_liberty_reads.py``: any other message, a failed read or
+       a missing tool fails.
+   * - 5
+     - The kit's Liberty under the PDK types VNB as pwell and VPB as nwell
+       in every cell, inv_1 among them. ORFS's platform copy of the kit's
+       Liberty gives every cell the reverse pair.
+     - note
+     - Our Liberty types each bias pin by the well it ties, as the PDK's
+       Liberty does. OpenSTA, both ORFS reads and signoff's liberty check
+       read it without a message on the bias pins.
+     - ``tests/test_liberty_reads.py`` and signoff's liberty check.
+   * - 6
+     - Yosys's Verilog reader rejects the unate path form ``(A +=> X)``,
+       which Icarus and sign-off accept.
+     - low
+     - The specify block uses ``(A => X) = (rise, fall)``.
+     - ``tests/test_verilog_specify.py``, which also holds every delay to
+       the tt Liberty at the balance point.
+   * - 7
+     - From a DC start no output pfet width of th24comp_1 keeps arc A at the
+       0.9 aim of a four-high stack and arc C inside the 1.25 band at tt.
+     - medium
+     - 0.59 um is committed (A 0.896, C 1.246 at tt). The alternative,
+       0.58 um set nfets C and D with a 0.54 um output pfet, is recorded in
+       the cell's notes and decided with the cell's layout.
+     - The sweeps in th24comp_1, section Simulated sizing, and the pending
+       row plan:cell:th24comp_1.

@@ -10,8 +10,8 @@ from pathlib import Path
 
 from cellgen.function import FunctionError, arcs as function_arcs, cell_function
 from cellgen.liberty import CellView, LibertyError, Power, Table, Timing, library_text, read_grid
-from cellgen.spice import (SpiceError, check_status, held_lines, load_corners, model_header, new_run_dir,
-                           ngspice_errors, nodeset_lines, pdk_root, read_marks, read_number, run_ngspice,
+from cellgen.spice import (SpiceError, check_status, held_lines, model_header, new_run_dir, ngspice_errors,
+                           nodeset_lines, pdk_root, read_marks, read_number, run_ngspice, select_corners,
                            write_deck)
 from cellgen.sweep import GROUND_PINS, SUPPLY_PINS, balance_condition, read_cell
 
@@ -173,21 +173,40 @@ def _timing_block(session, number, arc, max_step):
     return lines
 
 
+def capacitance_state(function, pin):
+    # the fewest other inputs high, and a held level, in which the pin's swing
+    # leaves X where it is
+    others = [other for other in function.inputs if other != pin]
+    vectors = sorted(itertools.product((0, 1), repeat=len(others)), key=lambda values: (sum(values), values))
+    for values in vectors:
+        levels = dict(zip(others, values))
+        for held in (0, 1):
+            low, high = dict(levels, **{pin: 0}), dict(levels, **{pin: 1})
+            if function.next_state(low, held) == function.next_state(high, held) == held:
+                return levels, held
+    raise CharacteriseError(f"{function.name}: every state of the other inputs lets {pin} move"
+                            f" {function.output}, so its capacitance cannot be measured")
+
+
 def _capacitance_block(session, number, pin, transition):
     cell, vdd = session.cell, session.corner.vdd
     ramp = transition / 0.6
     falls = EDGE_START + ramp + CAPACITANCE_WINDOW
     stop = falls + ramp + CAPACITANCE_WINDOW
     name = pin.lower()
-    lines = _sources(cell, {other: 0.0 for other in cell.inputs})
+    levels, held = capacitance_state(session.function, pin)
+    lines = held_lines(held * vdd) + _sources(cell, dict({pin: 0.0}, **{other: level * vdd
+                                                                       for other, level in levels.items()}))
     lines += [
         f"alter @v{name}[pwl] = [ 0 0 {EDGE_START:g} 0 {EDGE_START + ramp:g} {vdd:g} {falls:g} {vdd:g}"
         f" {falls + ramp:g} 0 ]",
         f"tran {PRINT_STEP:g} {stop:g} 0 {MAX_STEP:g}",
         f"meas tran rising integ i(v{name}) from={EDGE_START:g} to={falls:g}",
         f"meas tran falling integ i(v{name}) from={falls:g} to={stop:g}",
-        f"meas tran output max v({cell.output.lower()}) from=0 to={stop:g}",
-        f"echo {MARK} kind=capacitance pin={number} rising=$&rising falling=$&falling output=$&output",
+        f"meas tran highest max v({cell.output.lower()}) from=0 to={stop:g}",
+        f"meas tran lowest min v({cell.output.lower()}) from=0 to={stop:g}",
+        f"echo {MARK} kind=capacitance pin={number} rising=$&rising falling=$&falling"
+        f" highest=$&highest lowest=$&lowest held={held}",
         "destroy all",
     ]
     return lines
@@ -235,7 +254,6 @@ def session_deck(session, grid, run_dir, pdk=None, max_step=MAX_STEP):
             deck += held_lines(level)
         deck += _timing_block(session, number, arc, max_step)
 
-    deck += held_lines(0.0)
     # pin capacitance at the balance point's input transition
     transition = balance_condition().transition
     for number, pin in enumerate(cell.inputs):
@@ -298,7 +316,9 @@ def parse_session(output, session, grid):
         fields = capacitance.get(number)
         if fields is None:
             raise _stopped(output, where)
-        if read_number(fields, "output", where) > LEVEL_MARGIN * vdd:
+        level = read_number(fields, "held", where) * vdd
+        swing = max(abs(read_number(fields, key, where) - level) for key in ("highest", "lowest"))
+        if swing > LEVEL_MARGIN * vdd:
             raise CharacteriseError(f"{where}: {cell.output} moved while only {pin} switched")
         rising = -read_number(fields, "rising", where) / vdd
         falling = read_number(fields, "falling", where) / vdd
@@ -428,12 +448,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        known = load_corners()
-        names = arguments.corner or list(known)
-        unknown = [name for name in names if name not in known]
-        if unknown:
-            raise CharacteriseError(f"unknown corner {unknown[0]!r}; known: {', '.join(known)}")
-        written = characterise(arguments.cells, [known[name] for name in names], lib_dir=arguments.lib_dir,
+        written = characterise(arguments.cells, select_corners(arguments.corner), lib_dir=arguments.lib_dir,
                                jobs=arguments.jobs)
     except (SpiceError, LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)

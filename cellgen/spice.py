@@ -43,6 +43,14 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def select_corners(names, path=LIMITS):
+    known = load_corners(path)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SpiceError(f"unknown corner {unknown[0]!r}; known: {', '.join(known)}")
+    return [known[name] for name in names or known]
+
+
 # model header
 
 def pdk_root():

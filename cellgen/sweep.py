@@ -10,9 +10,9 @@ from pathlib import Path
 
 from cellgen.function import FunctionError, arcs as function_arcs, cell_function, make_function
 from cellgen.order import FINGER_MAX, MIN_WIDTH
-from cellgen.spice import (LIMITS, SpiceError, check_status, held_lines, load_corners, model_header,
-                           new_run_dir, ngspice_errors, nodeset_lines, read_marks, read_number, read_toml,
-                           run_ngspice, write_deck as write_spice_deck)
+from cellgen.spice import (LIMITS, SpiceError, check_status, held_lines, model_header, new_run_dir,
+                           ngspice_errors, nodeset_lines, read_marks, read_number, read_toml, run_ngspice,
+                           select_corners, write_deck as write_spice_deck)
 
 ROOT = Path(__file__).resolve().parents[1]
 SITE = ROOT / "spec" / "unithd.toml"
@@ -623,12 +623,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        known = load_corners()
-        names = arguments.corner or list(known)
-        missing = [name for name in names if name not in known]
-        if missing:
-            raise SweepError(f"unknown corner {missing[0]!r}; known: {', '.join(known)}")
-        corners = [known[name] for name in names]
+        corners = select_corners(arguments.corner)
         condition = balance_condition()
         started = time.monotonic()
 

@@ -68,8 +68,9 @@ All thresholds are those of the Liberty header: delays from input to output at
        taken point by point from the side state that draws most
    * - pin capacitance
      - charge from the input's source over the swing, for a rise and a fall
-       at the balance transition, with every other input low so that X stays
-       low
+       at the balance transition, with the other inputs in the state with
+       the fewest of them high in which the swing leaves X at its held level
+       (for th22_1, the other input low and X low)
    * - leakage
      - the supply's power at the DC point of every input vector and, where
        the gate holds, of both held levels (``when`` names X there); the

@@ -131,7 +131,8 @@ def fake_output(session, grid, skip=None, change=None):
                 if skip != (number, row, column):
                     lines.append("@char " + " ".join(f"{key}={value}" for key, value in fields.items()))
     for number, _ in enumerate(session.cell.inputs):
-        lines.append(f"@char kind=capacitance pin={number} rising=-6e-15 falling=6e-15 output=1e-06")
+        lines.append(f"@char kind=capacitance pin={number} rising=-6e-15 falling=6e-15 highest=1e-06"
+                     " lowest=0 held=0")
     for number, (levels, held) in enumerate(characterise.leakage_states(session.function)):
         lines.append(f"@char kind=leakage state={number} current=-1e-12 level={held * vdd:g}")
     return "\n".join(lines) + "\n"
@@ -180,7 +181,7 @@ def test_garbled_output_fails(fake_session, grid):
 
 
 def test_output_moving_while_measuring_capacitance_fails(fake_session, grid):
-    output = fake_output(fake_session, grid).replace("output=1e-06", "output=1.2", 1)
+    output = fake_output(fake_session, grid).replace("highest=1e-06", "highest=1.2", 1)
     with pytest.raises(CharacteriseError, match="capacitance of A: X moved"):
         characterise.parse_session(output, fake_session, grid)
 
@@ -236,6 +237,22 @@ def test_each_table_point_takes_the_slowest_side_state_in_both_orders(first, sec
     timing = next(timing for timing in view.timings if timing.related_pin == "A")
     assert timing.cell_rise.at(4, 2) == pytest.approx(0.3)
     assert timing.cell_fall.at(4, 2) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("expression, pin, levels, held", [
+    ("A B", "A", {"B": 0}, 0),
+    ("A | B", "A", {"B": 1}, 1),
+    ("A B | C D", "C", {"A": 0, "B": 0, "D": 0}, 0),
+])
+def test_capacitance_state_leaves_x_where_it_is(expression, pin, levels, held):
+    function = make_function("gate", "threshold", expression, sorted(set(re.findall(r"[A-D]", expression))), "X")
+    assert characterise.capacitance_state(function, pin) == (levels, held)
+
+
+def test_logic_cell_whose_every_state_passes_the_pin_fails():
+    function = make_function("inverter", "logic", "!A", ["A"], "X")
+    with pytest.raises(CharacteriseError, match="every state of the other inputs lets A move X"):
+        characterise.capacitance_state(function, "A")
 
 
 def test_area_comes_from_the_lef(tmp_path):

@@ -70,3 +70,10 @@ def test_nonzero_exit_fails_even_with_every_result():
     with pytest.raises(SpiceError, match=r"th22_1 at tt_025C_1v80: ngspice exited with status 1 \(Error: late\)"):
         spice.check_status(1, "@result point=0 arc=0 delay=1e-10\nError: late\n", "th22_1 at tt_025C_1v80")
     spice.check_status(0, "@result point=0 arc=0 delay=1e-10\n", "th22_1 at tt_025C_1v80")
+
+
+def test_corners_are_chosen_by_name():
+    assert [corner.name for corner in spice.select_corners([])] == [TT, SS]
+    assert [corner.name for corner in spice.select_corners([SS])] == [SS]
+    with pytest.raises(SpiceError, match="unknown corner 'nokit_corner'"):
+        spice.select_corners([TT, "nokit_corner"])

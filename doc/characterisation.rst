@@ -147,5 +147,7 @@ the tests as an expected failure and in the pending list.
 Stage time
 ----------
 
-``make lib`` took 16 s for th22_1 at both corners (two sessions, 14.4 and
-15.8 s) on 8 cores, and the same two sessions run side by side on 2 cores.
+th22_1 at both corners is two sessions. ``make lib`` took 16 s on an 8-core
+machine (sessions of 14.4 and 15.8 s) and 16.5 s under ``taskset -c 0,1``. In
+two runs of ``.ci/run`` on clean clones, each held to 2 cores, the lib stage
+took 16 and 18 s.

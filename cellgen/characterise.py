@@ -13,7 +13,7 @@ from cellgen.liberty import CellView, LibertyError, Power, Table, Timing, librar
 from cellgen.spice import (SpiceError, check_status, held_lines, model_header, new_run_dir, ngspice_errors,
                            nodeset_lines, pdk_root, read_marks, read_number, run_ngspice, select_corners,
                            write_deck)
-from cellgen.sweep import GROUND_PINS, SUPPLY_PINS, balance_condition, read_cell
+from cellgen.sweep import GROUND_PINS, SUPPLY_PINS, balance_condition, held_level, initial_levels, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_ROOT = ROOT / "build" / "char"
@@ -100,14 +100,6 @@ def load_cell(name, netlist=None):
 
 # deck
 
-def _initial(arc):
-    return dict(arc.side_state, **{arc.pin: arc.level(arc.pin)})
-
-
-def held_level(arc, vdd):
-    return 0.0 if arc.edge == "rise" else vdd
-
-
 def leakage_states(function):
     states = []
     for values in itertools.product((0, 1), repeat=len(function.inputs)):
@@ -132,7 +124,7 @@ def _sources(cell, levels):
 def _timing_block(session, number, arc, max_step):
     cell, vdd = session.cell, session.corner.vdd
     pin, output = arc.pin.lower(), cell.output.lower()
-    initial = _initial(arc)
+    initial = initial_levels(arc)
     before = initial[arc.pin] * vdd
     after = vdd - before
     input_edge = arc.input_edge

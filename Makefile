@@ -38,7 +38,9 @@ cells: $(LEFS) $(INSTALLED)
 	$(PYTHON) -m cellgen.tracks --least 4 $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
 	$(PYTHON) -m cellgen.licon9 $(foreach c,$(CELLS),--gds build/gds/$(c).gds $(c))
 
+# every schematic's networks are held to its function at switch level
 orders: $(ORDERS)
+	$(PYTHON) -m cellgen.network $(CDLS)
 
 # one Magic process a cell, each in its own run folder
 # Magic exits 0 after a Tcl error, so the old views go first and only a script

@@ -33,6 +33,14 @@ def test_committed_cells_pass(capsys):
     assert "th24comp_1: threshold (A | B) (C | D), 16 vectors, 32 states checked, pass" in out
 
 
+def test_forms_of_thxor0_pass_as_thxor0(capsys):
+    forms = sorted((ROOT / "cells" / "thxor0" / "forms").glob("*.cdl"))
+    assert [form.name for form in forms] == ["shared.cdl", "xmid.cdl", "xvpwr.cdl"]
+    status, out, err = run(capsys, *forms, "--cell-name", "thxor0_1")
+    assert status == 0, out + err
+    assert out.count("16 vectors, 32 states checked, pass") == 3
+
+
 def test_hold1_without_its_x_device_fails(capsys):
     status, out, _ = run(capsys, CASES / "thxor0_1_no_xh1.cdl")
     assert status == 1

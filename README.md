@@ -48,6 +48,7 @@ which CI prints.
 | folder | holds |
 |---|---|
 | cells/CELL/ | CDL schematic, transistor order and its optional pinned slots, Magic Tcl layout, LEF (a cell not drawn yet has only its schematic and order) |
+| cells/CELL/forms/ | other forms of a schematic that its wiring plan tried, with the same ports |
 | cells/functions.toml | the logic of every cell |
 | cellgen/ | z3 transistor order, the Magic cell template, cell functions and their arcs, ngspice decks and runs, the sizing sweep, the characteriser and Liberty writer, the generator of the balance bench |
 | benches/ | the testbench decks that sign-off runs on the extracted cells |
@@ -65,8 +66,10 @@ between the rails (`cellgen/tracks.py`), and fails if a cell leaves fewer than
 four tracks free. It also checks licon.9, 0.11 um from every poly contact to
 psdm (`cellgen/licon9.py`), because the KLayout deck of the sign-off has no
 such rule and Magic's rules hold poly contacts only to p diffusion, not to the
-psdm that the template draws as mask hints. `make orders` makes the transistor
-order of every schematic. The order has the fewest columns with a diffusion break in either row, then
+psdm that the template draws as mask hints. `make orders` makes the transistor order of every schematic and checks its
+transistor networks against its function at switch level
+(`cellgen/network.py`): for every input vector, with the output held at 0 and
+at 1, exactly the network that the statetable names must conduct. The order has the fewest columns with a diffusion break in either row, then
 the fewest breaks in each row, then the fewest misaligned gate columns, then
 the least span of the nets other than VPWR and VGND, and ties are broken by
 device name. An internal net (not a port, VPWR or VGND) of exactly two

@@ -523,8 +523,9 @@ of each cell (thxor0_1 and th24comp_1, sections Simulated sizing).
          done here.
 
        The plan has since given the template the freedoms of the kit's
-       complex cells (next section, case 27). The two cells are planned and
-       drawn on it in later parts.
+       complex cells (next section, case 27). A wiring plan for thxor0_1 on
+       them found no wiring with two tracks either (section Cases from the
+       wiring plan of thxor0_1).
      - plan:cell:thxor0_1 and plan:cell:th24comp_1 on the pending list.
 
 Cases from the review of the four-input cells
@@ -792,3 +793,103 @@ covering column is part of ``make test`` unless it says otherwise.
        the cell's notes and decided with the cell's layout.
      - The sweeps in th24comp_1, section Simulated sizing, and the pending
        row plan:cell:th24comp_1.
+
+Cases from the wiring plan of thxor0_1
+--------------------------------------
+
+These cases were found while a wiring plan with at most two met1 tracks was
+sought for thxor0_1 (thxor0_1, section Layout). None was found, so the cell
+stays undrawn. The grid model named below is a sketch outside this
+repository and checks no design rule. Every other run named in the covering
+column is part of ``make test`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - A gate contact beside a 1.00 um pfet has its li1 start at 1.075 um at
+       most (licon.9 to the psdm band), and a li1 row over an n contact
+       that carries an mcon starts at 0.75 um (the mcon keeps its met1
+       0.14 um from the VGND rail). The row between them is 0.155 um wide,
+       short of li.1's 0.17 um, so a column beside a bridged n-row net
+       takes no band contact.
+     - high
+     - None within the template. Orders that put the set nfets under the
+       reset stack keep its n row free of mcons.
+     - The arithmetic in thxor0_1, section Layout. No layout was drawn.
+   * - 2
+     - Each row of thxor0_1 needs one met1 crossing of its own: the hold1
+       nfets put hn and z on alternate nodes in every order, and the hold0
+       pfets nest hq inside hp around a VPWR contact or spread hq across
+       the reset stack. The two tracks beside the rails go to these.
+     - high
+     - None. The shared and xvpwr forms keep both crossings. The xmid
+       form (the hold0 X pfet between the pairs) removes the p row's
+       crossing, but its n row still alternates hn and z beside a reset
+       column, and it misses the 0.9 aim (arc C 0.885 at tt).
+     - The orders in thxor0_1, section Layout.
+   * - 3
+     - Every input has one gate in a reset column, which contacts in the
+       band, and one in a hold column, and the four input nets, z and X must
+       pass each other in the channel. In every order tried this needs a
+       third met1 track: the committed order puts A, D and X on the
+       0.85 um track, the nested one B and C on 1.19 um. Orders that keep
+       the hold columns together leave five nets for two free li1 rows at
+       the X column.
+     - high
+     - None within the plan. thxor0_1 stays undrawn, and th24comp_1, whose
+       orders alternate more nets, with it. The choices left are plan
+       changes: three free tracks for cells of twenty devices (as fa_1,
+       xor3_1, xnor3_1 and mux4_1 keep), reset pfets folded into two
+       0.50 um stacks, which makes the p row four slots longer than the n
+       row, or a form with fewer devices per input.
+     - The grid model on the orders listed in thxor0_1, section Layout
+       (not part of CI). The pending rows plan:cell:thxor0_1 and
+       plan:cell:th24comp_1.
+   * - 4
+     - Reset pfets of 0.75 um allow gate contacts up to 1.415 um and split
+       columns over the reset stack, but still need a third track in the
+       orders tried, and cost 9 percent of delay (slowest tt arc 340.6 ps
+       against 312.1 ps).
+     - medium
+     - Not taken.
+     - The sweep in thxor0_1, section Forms, and the grid model.
+   * - 5
+     - With its hold0 X pfet at VPWR no output pfet balances thxor0_1: at
+       0.54 um arc A reads 1.253 at tt, above the band, and at 0.57 um arc
+       C reads 0.882, under the 0.9 aim.
+     - medium
+     - The form is not used. Its hold0 order also leaves z between hq's
+       contacts in the p row.
+     - The sweeps in thxor0_1, section Forms.
+   * - 6
+     - The forms of a wiring plan were checked only by simulation, so a form
+       that lost a hold state or let both networks conduct could pass a
+       sweep whose arcs never reach that state.
+     - medium
+     - ``python -m cellgen.network`` checks every input vector with the
+       output held at 0 and at 1 against ``cells/functions.toml`` at switch
+       level: the network that the statetable names conducts, the other does
+       not, and VPWR never reaches VGND. ``make orders`` runs it on every
+       schematic.
+     - ``tests/test_network.py``: the committed cells and the three forms
+       pass;
+       thxor0_1 without XH1 and with XH0A on input C fail with the state
+       named; a rail reached through the wrong kind of device fails; a
+       missing file, a garbled line, a missing PININFO, entry or inverter
+       cannot run.
+   * - 7
+     - The sweep picks the output pfet by the smallest spread of the tt
+       ratios, which for the committed thxor0_1 is 0.72 um, while the cell
+       notes choose the widest pfet that keeps every tt ratio at 0.9 or more
+       (0.66 um).
+     - low
+     - None yet. Each cell's notes state the rule they use and give the
+       sweep's full table.
+     - The sweep tables in thxor0_1, sections Simulated sizing and Forms.

@@ -221,30 +221,184 @@ bound is 0 breaks. The order reaches it in both rows.
 Layout
 ------
 
-No layout of this order was found that keeps four of the six inner met1
-tracks free, as ``make cells`` requires, so the cell is not drawn. The
-obstacles were measured in Magic on scratch cells and worked by hand.
+The cell is not drawn. No wiring of any form or order tried keeps four of the
+six inner met1 tracks free, as ``make cells`` requires, so met1 may take two
+tracks at most and every other crossing must stay on li1 or poly. What was
+tried, and what stops each attempt, follows.
 
-* Every gate contact must lie between y 0.93 and 1.165 um. Its licon keeps
-  0.19 um from the ndiff below and 0.11 um from the psdm that the template
-  draws across the cell from y 1.355 (licon.9 fails at 1.17). The ten
-  contacts therefore form one row across the cell. Two neighbours must be
-  0.48 um apart (poly.2 fails at 0.47), so gate 0 to gate 9 spans at least
-  4.14 um. That is more than the 4.12 um that 11 sites leave, and the cell
-  needs at least 12 sites.
-* Below that row, one li1 track runs above the n contacts. A contact that
-  takes an mcon for the 0.51 um met1 track reaches up into it.
-* In the n row hn (nodes 0, 2, 6) and z (nodes 1, 5, 7) alternate. One of
-  them must leave li1, and its via pads then block the track that the other
-  needs.
-* In the p row hq (nodes 1, 8) crosses hp (nodes 0, 2), and z at node 3
-  lies between hq's nodes. z must also reach the output gate at slot 9, and X
-  must reach the hold gate at slot 2 from the output at node 10, so X crosses
-  z once more.
+Rows and contacts
+~~~~~~~~~~~~~~~~~
 
-By these counts the wiring needs three crossings off li1, and no arrangement
-was found in which two of them share a met1 track. Of the kit's larger cells,
-fa_1, xor3_1 and mux4_1 keep three tracks free and fah_1 keeps two
-(``python -m cellgen.tracks --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds``
-with their names). The choices that remain are in the design review (Design
-Review, section Cases from the sizing and layout of thxor0_1 and th24comp_1).
+Between the n and p contacts of 0.42 um devices four li1 rows cross a column.
+Three facts of the rules decide how they are used.
+
+* A gate contact beside a 1.00 um pfet must have its cut within 1.245 um
+  (licon.9, 0.11 um from the psdm band at 1.355 um), so its li1 starts at
+  1.075 um at most. The four reset columns therefore contact their gates in
+  one band, 0.93 to 1.16 um at the cut centre.
+* An mcon on an n contact needs its met1 0.14 um from the VGND rail, so the
+  mcon starts at 0.41 um and the li1 under it reaches 0.58 um. A li1 row
+  above it starts at 0.75 um and must end by 0.905 um to clear a band
+  contact, which leaves 0.155 um for a 0.17 um wire (li.1). Where a net of
+  the n row is bridged on met1, the columns beside its mcons cannot take a
+  band contact.
+* The contacts of the 0.42 um hold0 pfets fill the p diffusion from about
+  2.125 um, so a net that joins two of them over a third runs below them,
+  in the channel.
+
+Each row has its own forced crossing. In the n row the four hold1 nfets put
+hn and z on alternate nodes in every order, because each joins z to hn and
+hn also feeds XH1, and one of the two then crosses the other on the
+0.51 um track. In
+the p row the hold0 pfets give hp and hq nested arcs around a VPWR contact
+(hp hq VPWR hq hp) or hq spread across the reset stack, and one of them
+goes onto the 2.21 um track or takes two channel rows.
+
+Forms
+~~~~~
+
+Each form was checked over all 16 input vectors with X held at 0 and at 1
+(``python -m cellgen.network``, every state as the statetable says, never
+both networks on), and swept from DC at tt and ss. The output pfet is the
+widest that keeps every tt ratio at 0.9 or more.
+
+Commands: ``python -m cellgen.network --cell-name thxor0_1
+cells/thxor0/forms/shared.cdl cells/thxor0/forms/xmid.cdl
+cells/thxor0/forms/xvpwr.cdl`` and ``python
+-m cellgen.sweep cells/thxor0/forms/FORM.cdl --corner tt_025C_1v80 --corner
+ss_100C_1v60 --threshold "A B | C D" --grid XOUTP=0.57:0.75:0.03``, and for
+the narrow reset stack ``python -m cellgen.sweep cells/thxor0/thxor0_1.cdl
+--corner tt_025C_1v80 --corner ss_100C_1v60 --set
+XRSTA=0.75,XRSTB=0.75,XRSTC=0.75,XRSTD=0.75 --grid XOUTP=0.45:0.66:0.07``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 20 10 10
+
+   * - Form
+     - Change from the committed schematic
+     - XOUTP
+     - tt ratios A, B, C, D
+     - Slowest tt (ps)
+     - Slowest ss (ps)
+   * - committed
+     - none
+     - 0.66
+     - 1.188, 0.928, 0.905, 0.959
+     - 312.1
+     - 467.3
+   * - shared
+     - B and D keep only their set nfets at z; X-gated nfets tap sab and
+       scd to VGND; hold1 is XH1A and XH1C to hn with XH1
+     - 0.66
+     - 1.195, 0.965, 0.901, 0.992
+     - 303.8
+     - 452.3
+   * - xvpwr
+     - the X pfet of hold0 at VPWR and the inputs at z
+     - none
+     - 1.253, 0.994, 0.911, 0.960 at 0.54
+     - 325.7 at 0.54
+     - 489.2 at 0.54
+   * - xmid
+     - the hold0 X pfet between the A, B pair at VPWR and the C, D pair at z
+     - none
+     - 1.245, 0.983, 0.885, 0.933 at 0.57
+     - 326.3 at 0.57
+     - 490.6 at 0.57
+   * - narrow reset
+     - the four reset pfets at 0.75 um, which allows gate contacts up to
+       1.415 um and split columns beside them
+     - 0.52
+     - 1.174, 0.937, 0.902, 0.937
+     - 340.6
+     - 518.0
+
+The shared, xmid and xvpwr forms pass the network check, as does the committed
+schematic, whose topology the narrow reset stack keeps. The shared form is 2.6 percent
+faster at tt than the committed one. The xmid form stays in the band but misses the 0.9 aim: at 0.57 um arc A
+reads 1.245 and arc C 0.885, because with X high hp hangs on z through the C
+and D pfets while the reset stack charges it. No output pfet balances the
+xvpwr form:
+at 0.54 um arc C meets 0.9 but arc A is above the 1.25 band, and at 0.57 um
+arc C falls to 0.882. The narrow reset stack costs 9 percent of delay.
+
+Orders
+~~~~~~
+
+The orders below are the committed one and those of an enumeration of the
+aligned pairs of n and p chains of each form, with the reset pfets in one
+unbroken stack, at most one break column and the split columns that the
+template allows. Each was judged by the lanes at its worst line and by a grid
+model of the li1 and met1 wiring solved with CP-SAT (li1 on the node and gate
+positions and on an 0.085 um grid in y, with the li1 and met1 spacings, the
+contact heights that each column allows, split columns, and met1 only on the
+six tracks). The enumeration and the model are sketches outside this
+repository, and the model checks no design rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Orders
+     - Crossings
+     - Result
+   * - The committed order, and the same with slots 0 and 1 and slots 5
+       and 6 swapped so that the input pairs nest (B around A, C around D)
+     - z on 0.51 um over hn, hq on 2.21 um over hp and the VPWR contact,
+       and a third track for the inputs: A, D and X on 0.85 um in the
+       committed order, B and C on 1.19 um in the nested one. X, gated in
+       slot 2, must pass over z's p contact at node 3 to reach the
+       output.
+     - Three tracks in the model, no wiring with two.
+   * - Hold columns together, the set nfets under the reset stack (for
+       example B C D A X A B D C z)
+     - The set nfets leave the n row under the band contacts free of mcons,
+       but the hold block then holds L1, hp's arc (hq on 2.21 um) and five
+       gate contacts whose nets (A, B, C, D, X) all leave it past the X
+       column, where four rows exist.
+     - Five nets for two free rows. The model finds no wiring even with
+       three tracks.
+   * - Every unbroken order of the committed schematic with at most three
+       split columns and at most one alternating pair of nets in each row
+       (85 orders)
+     - As above, one bridge in each row and the inputs or X in the channel.
+     - No wiring with two tracks for any of the 85.
+   * - The shared form (no unbroken order: its n row has four nets of odd
+       degree), the four one-break orders with at most two split columns
+     - sab and scd arc over VGND contacts, but scd spans the row or the
+       output node sits at the break, and hn and z still alternate.
+     - No wiring with two tracks in the model.
+   * - One-break orders that put the X column beside the output (six of the
+       committed schematic's 24, which differ only in the side of the break
+       that X takes, and two of the xvpwr form)
+     - X is local, but the hold0 pfets still nest hp, hq and z in the p row
+       and the hold1 nfets alternate hn and z in the n row.
+     - No wiring with two tracks for any of the eight.
+   * - The xmid form: its one-break orders with no split column and one
+       alternating pair of nets in all (13 orders)
+     - The p row needs no crossing (hq nests inside hp around a VPWR
+       contact), but the n row still alternates hn and z.
+     - No wiring with two tracks for any of the 13.
+   * - The narrow reset stack: the committed and nested orders, and 24 of
+       its 393 unbroken orders with at most four split columns (of the 46
+       with X beside the output, those with the fewest alternating pairs)
+     - Split columns over the reset stack free the band, but the n row still
+       bridges hn or z and the p row hq.
+     - No wiring with two tracks for any of the 26.
+
+Every attempt needs a third track. The n row needs a met1 crossing in
+every form, the p row in every form but xmid, and the four inputs, each with
+a gate in a reset column and one in a hold column, must still cross z or X in
+the channel. Of the kit's single-height cells with comparable wiring, fa_1,
+xor3_1, xnor3_1 and mux4_1 keep three free tracks and fah_1 keeps two
+(``python -m cellgen.tracks --gds
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`` with
+their names).
+
+The choices left change the plan, and none is taken here: a floor of three
+free tracks for cells of twenty devices, which eases a figure of the plan;
+reset pfets folded into two stacks of 0.50 um, which gives the p row four
+more slots than the n row, a case the template does not draw; or a form with
+fewer devices per input. The cell stays in ``signoff/pending``
+(plan:cell:thxor0_1).

@@ -2,15 +2,14 @@ import argparse
 import itertools
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from cellgen.function import TABLE, FunctionError, cell_function
 from cellgen.order import OrderError, parse_cdl
+from cellgen.sweep import SweepError, read_cell
 
 GROUND = "VGND"
 SUPPLY = "VPWR"
 RAILS = (GROUND, SUPPLY)
-BULKS = ("VNB", "VPB")
 SHOWN = 4
 
 
@@ -54,50 +53,15 @@ class Result:
 
 # netlist
 
-def read_pininfo(path, name):
+def signal_pins(path, subckt):
     try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetworkError(f"{path}: cannot read the CDL: {getattr(error, 'strerror', None) or error}") from None
-    directions = {}
-    inside = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif inside and head == "*.pininfo":
-            for item in words[1:]:
-                pin, colon, direction = item.partition(":")
-                if not colon or direction.upper() not in ("I", "O", "B"):
-                    raise NetworkError(f"{path}:{number}: cannot read PININFO item {item!r}")
-                directions[pin] = direction.upper()
-    if not directions:
-        raise NetworkError(f"{path}: no *.PININFO line in .SUBCKT {name}")
-    return directions
-
-
-def signal_pins(path, subckt, directions):
-    unknown = sorted(set(directions) - set(subckt.pins))
-    if unknown:
-        raise NetworkError(f"{path}: PININFO names {', '.join(unknown)}, not ports of {subckt.name}")
+        cell = read_cell(path)
+    except SweepError as error:
+        raise NetworkError(str(error)) from None
     missing = [pin for pin in RAILS if pin not in subckt.pins]
     if missing:
         raise NetworkError(f"{path}: {subckt.name} has no {' or '.join(missing)} port")
-    signals = [pin for pin in subckt.pins if pin not in RAILS + BULKS]
-    undirected = [pin for pin in signals if pin not in directions]
-    if undirected:
-        raise NetworkError(f"{path}: PININFO gives no direction for {', '.join(undirected)}")
-    outputs = [pin for pin in signals if directions[pin] == "O"]
-    inputs = [pin for pin in signals if directions[pin] == "I"]
-    if len(outputs) != 1 or len(inputs) + 1 != len(signals):
-        raise NetworkError(f"{path}: PININFO must mark one output and inputs only,"
-                           f" found outputs {outputs or 'none'} and inputs {inputs or 'none'}")
-    return inputs, outputs[0]
+    return list(cell.inputs), cell.output
 
 
 def find_inverter(path, devices, output):
@@ -171,8 +135,7 @@ def check_cell(path, cell_name=None, table=TABLE):
         subckt = parse_cdl(path)
     except OrderError as error:
         raise NetworkError(str(error)) from None
-    directions = read_pininfo(path, subckt.name)
-    inputs, output = signal_pins(path, subckt, directions)
+    inputs, output = signal_pins(path, subckt)
     internal, inverter = find_inverter(path, subckt.devices, output)
     if internal in inputs or internal in RAILS:
         raise NetworkError(f"{path}: no output inverter found: its gate is {internal}, a port")

@@ -81,7 +81,7 @@ def test_other_subckt_name_checks_against_the_named_function(tmp_path, capsys):
 @pytest.mark.parametrize("old, new, message", [
     ("XSETA sab A VGND VNB", "XSETA sab A VGND", "XSETA: expected"),
     ("*.PININFO A:I B:I C:I D:I VGND:I VNB:I VPB:I VPWR:I X:O", "", "no \\*.PININFO"),
-    ("X:O", "X:Q", "cannot read PININFO item 'X:Q'"),
+    ("X:O", "X:Q", "need exactly one output in \\*.PININFO"),
     ("XOUTP X z VPWR", "XOUTP X z VGND", "no output inverter found: XOUTP joins X to VGND"),
     ("XOUTN X z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", "", "no output inverter found"),
     ("XH0 z X hp", "XH0 z hq hp", "gate hq is neither a port nor z"),

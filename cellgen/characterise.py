@@ -204,27 +204,31 @@ def _capacitance_block(session, number, pin, transition):
     return lines
 
 
-def _leakage_block(session, number, levels, held):
-    cell, vdd = session.cell, session.corner.vdd
-    # gmin's conductances alone draw several times the cell's own leakage, and a
-    # reset drops the option again
-    return held_lines(held * vdd) + [f"option gmin={LEAKAGE_GMIN:g}"] + _sources(cell, {pin: level * vdd for pin, level in levels.items()}) + [
+def dc_lines(cell, levels, held, echo, gmin=None):
+    # the DC point of one input vector with X held at a level, in volts; echo
+    # prints $&current (the supply's) and $&level (X's)
+    option = [f"option gmin={gmin:g}"] if gmin else []
+    return held_lines(held) + option + _sources(cell, levels) + [
         "op",
-        f"let current = i(vsupply)",
+        "let current = i(vsupply)",
         f"let level = v({cell.output.lower()})",
-        f"echo {MARK} kind=leakage state={number} current=$&current level=$&level",
+        echo,
         "destroy all",
     ]
 
 
-def session_deck(session, grid, run_dir, pdk=None, max_step=MAX_STEP):
-    cell, corner = session.cell, session.corner
-    deck = [f"* {cell.name} characterisation at {corner.name}"]
-    deck += model_header(corner, pdk)
-    deck.append("")
-    deck += cell.lines
-    deck.append("")
+def _leakage_block(session, number, levels, held):
+    cell, vdd = session.cell, session.corner.vdd
+    # gmin's conductances alone draw several times the cell's own leakage, and a
+    # reset drops the option again
+    return dc_lines(cell, {pin: level * vdd for pin, level in levels.items()}, held * vdd,
+                    f"echo {MARK} kind=leakage state={number} current=$&current level=$&level", LEAKAGE_GMIN)
 
+
+def circuit_lines(title, cell, corner, grid, pdk=None):
+    # the models, the cell, its sources and load, and the grid as two vectors
+    # at the start of .control
+    deck = [f"* {title}"] + model_header(corner, pdk) + [""] + cell.lines + [""]
     nodes = ["0" if pin in GROUND_PINS else "vpwr" if pin in SUPPLY_PINS else pin.lower() for pin in cell.pins]
     deck.append(f"vsupply vpwr 0 {corner.vdd:g}")
     for pin in cell.inputs:
@@ -232,10 +236,14 @@ def session_deck(session, grid, run_dir, pdk=None, max_step=MAX_STEP):
     deck.append(f"xdut {' '.join(nodes)} {cell.name}")
     deck.append(f"cload {cell.output.lower()} 0 {grid.loads[0] * 1e-12:g}")
     deck += nodeset_lines(cell.output.lower())
+    return deck + [".control", "set num_threads=1",
+                   "compose transitions values " + " ".join(f"{value * 1e-9:.10g}" for value in grid.transitions),
+                   "compose loads values " + " ".join(f"{value * 1e-12:.10g}" for value in grid.loads)]
 
-    deck += [".control", "set num_threads=1",
-             "compose transitions values " + " ".join(f"{value * 1e-9:.10g}" for value in grid.transitions),
-             "compose loads values " + " ".join(f"{value * 1e-12:.10g}" for value in grid.loads)]
+
+def session_deck(session, grid, run_dir, pdk=None, max_step=MAX_STEP):
+    cell, corner = session.cell, session.corner
+    deck = circuit_lines(f"{cell.name} characterisation at {corner.name}", cell, corner, grid, pdk)
 
     # arcs grouped by held level, so that the nodeset changes once
     ordered = sorted(enumerate(session.arcs), key=lambda item: held_level(item[1], corner.vdd))

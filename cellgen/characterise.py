@@ -22,13 +22,22 @@ EXTRACTED = ROOT / "build" / "extracted"
 GENERATOR = "python -m cellgen.characterise"
 MARK = "@char"
 
-# stimulus, seconds
+# stimulus, seconds; a run lasts 2 ns plus 100 kohm times the load after the
+# ramp, and must have settled by its end
 EDGE_START = 1e-9
 SETTLE = 2e-9
-SETTLE_RESISTANCE = 30e3
+SETTLE_RESISTANCE = 100e3
 MAX_STEP = 10e-12
 PRINT_STEP = 1e-12
 LEVEL_MARGIN = 0.1
+
+# a run has settled when X ends this share of the supply from its rail (so the
+# load's charge still missing is under 1e-4 of C V) and the supply's charge
+# over the last TAIL_SHARE of the run after the ramp, beyond leakage, stands
+# for less than TAIL_LIMIT of the arc's energy
+SETTLED_MARGIN = 1e-4
+TAIL_SHARE = 0.1
+TAIL_LIMIT = 0.01
 
 # the last time point can fall a rounding step short of tstop
 END_GUARD = 1e-12
@@ -124,13 +133,20 @@ def _sources(cell, levels):
 def _timing_block(session, number, arc, max_step):
     cell, vdd = session.cell, session.corner.vdd
     pin, output = arc.pin.lower(), cell.output.lower()
-    initial = initial_levels(arc)
-    before = initial[arc.pin] * vdd
-    after = vdd - before
+    initial = {name: level * vdd for name, level in initial_levels(arc).items()}
+    final = dict(initial, **{arc.pin: vdd - initial[arc.pin]})
+    before, after = initial[arc.pin], final[arc.pin]
+    held = held_level(arc, vdd)
     input_edge = arc.input_edge
     low, high = (0.2 * vdd, 0.8 * vdd) if arc.edge == "rise" else (0.8 * vdd, 0.2 * vdd)
     extreme = "max" if arc.edge == "rise" else "min"
-    lines = _sources(cell, {name: level * vdd for name, level in initial.items()})
+    # the leakage before and after the edge, from the settled states at the
+    # transient's own gmin; the state before the edge comes last, so that the
+    # transients start from its held level
+    lines = dc_lines(cell, final, vdd - held,
+                     f"echo {MARK} kind=settled arc={number} state=after current=$&current level=$&level")
+    lines += dc_lines(cell, initial, held,
+                      f"echo {MARK} kind=settled arc={number} state=before current=$&current level=$&level")
     lines += [
         "let i = 0",
         "while i < length(transitions)",
@@ -143,6 +159,7 @@ def _timing_block(session, number, arc, max_step):
         "    alter @cload[capacitance] = $&load",
         f"    let tstop = t1 + {SETTLE:g} + load * {SETTLE_RESISTANCE:g}",
         f"    let tend = tstop - {END_GUARD:g}",
+        f"    let tail = tend - {TAIL_SHARE:g} * (tend - t1)",
         f"    tran {PRINT_STEP:g} $&tstop 0 {max_step:g}",
         f"    meas tran delay trig v({pin}) val={vdd / 2:g} {input_edge}=1"
         f" targ v({output}) val={vdd / 2:g} {arc.edge}=1",
@@ -150,12 +167,12 @@ def _timing_block(session, number, arc, max_step):
         f" targ v({output}) val={high:g} td={EDGE_START:g} {arc.edge}=1",
         f"    meas tran held {extreme} v({output}) from=0 to={EDGE_START:g}",
         f"    meas tran final find v({output}) at=$&tend",
+        f"    meas tran cross when v({output})={vdd / 2:g} {arc.edge}=1",
         f"    meas tran charge integ i(vsupply) from={EDGE_START:g} to=$&tend",
-        f"    meas tran quiet0 find i(vsupply) at={EDGE_START:g}",
-        "    meas tran quiet1 find i(vsupply) at=$&tend",
+        "    meas tran tailcharge integ i(vsupply) from=$&tail to=$&tend",
         f"    echo {MARK} kind=arc arc={number} i=$&i j=$&j delay=$&delay slew=$&slew held=$&held"
-        " final=$&final charge=$&charge quiet0=$&quiet0 quiet1=$&quiet1 start=" f"{EDGE_START:g}"
-        " stop=$&tend load=$&load",
+        " final=$&final cross=$&cross charge=$&charge tailcharge=$&tailcharge start=" f"{EDGE_START:g}"
+        " tail=$&tail stop=$&tend load=$&load",
         "    destroy all",
         "    let j = j + 1",
         "  end",
@@ -245,13 +262,7 @@ def session_deck(session, grid, run_dir, pdk=None, max_step=MAX_STEP):
     cell, corner = session.cell, session.corner
     deck = circuit_lines(f"{cell.name} characterisation at {corner.name}", cell, corner, grid, pdk)
 
-    # arcs grouped by held level, so that the nodeset changes once
-    ordered = sorted(enumerate(session.arcs), key=lambda item: held_level(item[1], corner.vdd))
-    level = None
-    for number, arc in ordered:
-        if held_level(arc, corner.vdd) != level:
-            level = held_level(arc, corner.vdd)
-            deck += held_lines(level)
+    for number, arc in enumerate(session.arcs):
         deck += _timing_block(session, number, arc, max_step)
 
     # pin capacitance at the balance point's input transition
@@ -284,13 +295,15 @@ def parse_session(output, session, grid):
     cell, corner, vdd = session.cell, session.corner, session.corner.vdd
     label = f"{cell.name} at {corner.name}"
     marks = _marks(output, label)
-    timing, capacitance, leakage = {}, {}, {}
+    timing, settled, capacitance, leakage = {}, {}, {}, {}
     for fields in marks:
         kind = fields.get("kind")
         try:
             if kind == "arc":
                 key = (int(fields["arc"]), int(float(fields["i"])), int(float(fields["j"])))
                 timing[key] = fields
+            elif kind == "settled":
+                settled[int(fields["arc"]), fields["state"]] = fields
             elif kind == "capacitance":
                 capacitance[int(fields["pin"])] = fields
             elif kind == "leakage":
@@ -302,13 +315,23 @@ def parse_session(output, session, grid):
 
     points = {}
     for number, arc in enumerate(session.arcs):
+        quiet = {}
+        for state, level in (("before", held_level(arc, vdd)), ("after", vdd - held_level(arc, vdd))):
+            where = f"{label}, arc {arc.name}, settled state {state} the edge"
+            fields = settled.get((number, state))
+            if fields is None:
+                raise _stopped(output, where)
+            reached = read_number(fields, "level", where)
+            if abs(reached - level) > SETTLED_MARGIN * vdd:
+                raise CharacteriseError(f"{where}: {arc.output} settled at {reached:.4g} V, not {level:g} V")
+            quiet[state] = read_number(fields, "current", where)
         for row, column in itertools.product(range(len(grid.transitions)), range(len(grid.loads))):
             where = (f"{label}, arc {arc.name}, transition {grid.transitions[row]:g} ns,"
                      f" load {grid.loads[column]:g} pF")
             fields = timing.get((number, row, column))
             if fields is None:
                 raise _stopped(output, where)
-            points[number, row, column] = _arc_point(fields, arc, vdd, where)
+            points[number, row, column] = _arc_point(fields, arc, vdd, quiet, where)
 
     pins = {}
     for number, pin in enumerate(cell.inputs):
@@ -342,25 +365,33 @@ def parse_session(output, session, grid):
     return points, pins, states
 
 
-def _arc_point(fields, arc, vdd, where):
+def _arc_point(fields, arc, vdd, quiet, where):
     held = read_number(fields, "held", where)
     expected = 0.0 if arc.edge == "rise" else vdd
     if abs(held - expected) > LEVEL_MARGIN * vdd:
         raise CharacteriseError(f"{where}: {arc.output} sat at {held:.3g} V before the edge, not {expected:g} V")
     final = read_number(fields, "final", where)
-    if abs(final - (vdd - expected)) > LEVEL_MARGIN * vdd:
-        raise CharacteriseError(f"{where}: {arc.output} ended at {final:.3g} V, not {vdd - expected:g} V")
+    if abs(final - (vdd - expected)) > SETTLED_MARGIN * vdd:
+        raise CharacteriseError(f"{where}: {arc.output} ended at {final:.6g} V, not settled at {vdd - expected:g} V")
     delay = read_number(fields, "delay", where)
     slew = read_number(fields, "slew", where)
     if delay <= 0 or slew <= 0:
         raise CharacteriseError(f"{where}: non-positive delay {delay:g} s or slew {slew:g} s")
-    charge = read_number(fields, "charge", where)
-    quiet = (read_number(fields, "quiet0", where) + read_number(fields, "quiet1", where)) / 2
-    window = read_number(fields, "stop", where) - read_number(fields, "start", where)
-    load = read_number(fields, "load", where)
-    energy = -vdd * (charge - quiet * window)
+    value = {key: read_number(fields, key, where)
+             for key in ("charge", "tailcharge", "cross", "start", "tail", "stop", "load")}
+    if not value["start"] < value["cross"] < value["stop"]:
+        raise CharacteriseError(f"{where}: {arc.output} crosses half the supply outside the run")
+    # the leakage of the state before the edge until X crosses half the
+    # supply, and of the state after it from then on
+    leakage = quiet["before"] * (value["cross"] - value["start"]) + quiet["after"] * (value["stop"] - value["cross"])
+    energy = -vdd * (value["charge"] - leakage)
     if arc.edge == "rise":
-        energy -= load * vdd * vdd
+        energy -= value["load"] * vdd * vdd
+    tail = -vdd * (value["tailcharge"] - quiet["after"] * (value["stop"] - value["tail"]))
+    if abs(tail) > TAIL_LIMIT * abs(energy):
+        raise CharacteriseError(f"{where}: not settled, the supply still delivers {tail * 1e15:.3g} fJ beyond"
+                                f" leakage over the last {TAIL_SHARE:g} of the run, against {energy * 1e15:.3g} fJ"
+                                " for the edge")
     return Point(delay, slew, energy)
 
 

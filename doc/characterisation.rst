@@ -43,7 +43,16 @@ hold 308.9 ps and a 0.7 ns hold 299.4 ps (Design Review, cases 18 and 22).
 The switching input is a straight ramp from rail to rail that starts at 1 ns
 and lasts the transition over 0.6. VPWR and VPB are at the corner's supply,
 VGND and VNB at 0 V, and the load is a capacitor on X. A run lasts until
-2 ns plus 30 kohm times the load after the end of the ramp.
+2 ns plus 100 kohm times the load after the end of the ramp, and it counts
+only if X has settled by then: X must end within 1e-4 of the supply from its
+rail, so that less than 1e-4 of the load's C V is still to come, and the
+supply's charge over the last tenth of the run after the ramp, less the
+leakage, must stand for less than 1 percent of the edge's energy.
+
+Before its transients, each arc solves the DC point of its state before the
+edge and of its state after it (the inputs at their levels before and after
+the edge, X held at the matching rail), at the transients' own gmin. These
+two supply currents are the arc's leakage.
 
 Measurements
 ------------
@@ -61,11 +70,13 @@ All thresholds are those of the Liberty header: delays from input to output at
      - every arc at every grid point; each table takes, point by point, the
        slowest side state in which its edge occurs
    * - energy
-     - the supply's charge from the start of the edge to the end of the run
-       times the supply, less the leakage current before and after (their
-       mean over the run) and, for a rise, the load's C V\ :sup:`2`; written
-       as rise_power and fall_power of the output, related to each input, and
-       taken point by point from the side state that draws most
+     - the supply's charge from the start of the edge to the end of the
+       settled run times the supply, less the leakage (the current of the
+       settled state before the edge until X crosses half the supply, and of
+       the settled state after it from then on) and, for a rise, the load's
+       C V\ :sup:`2`; written as rise_power and fall_power of the output,
+       related to each input, and taken point by point from the side state
+       that draws most
    * - pin capacitance
      - charge from the input's source over the swing, for a rise and a fall
        at the balance transition, with the other inputs in the state with
@@ -81,9 +92,10 @@ conductances that ngspice adds to every node draw several times the cell's
 own leakage (th22_1 at tt: 12.5 pW against 2.7 pW with every input low).
 
 A result that is missing, a measure that fails, an ngspice error, an output
-that does not sit at its held level before the edge or reach the other rail
-by the end of the run, or an input capacitance measured while X moved stops
-the characterisation with the cell, arc and grid point named.
+that does not sit at its held level before the edge, a run that has not
+settled by its end, a settled state whose X is not at its rail, or an input
+capacitance measured while X moved stops the characterisation with the cell,
+arc and grid point named.
 
 Liberty
 -------
@@ -108,10 +120,10 @@ capacitances fF and leakage pW.
 ============  =====  =========  =========  ==========  ==========  ===========  ===========  ======  ======
 Corner        Input  Rise (ps)  Fall (ps)  Slew r (ps) Slew f (ps) Energy r     Energy f     Cap r   Cap f
 ============  =====  =========  =========  ==========  ==========  ===========  ===========  ======  ======
-tt_025C_1v80  A      226.5      251.7      131.4       70.4        10.64        24.43        3.638   3.617
-tt_025C_1v80  B      233.4      238.9      131.3       70.7        12.67        23.02        3.156   3.188
-ss_100C_1v60  A      354.4      364.2      185.5       106.3       8.85         19.42        3.560   3.537
-ss_100C_1v60  B      358.2      343.2      185.6       106.4       10.47        17.89        3.106   3.134
+tt_025C_1v80  A      226.5      251.7      131.4       70.4        10.67        24.64        3.638   3.617
+tt_025C_1v80  B      233.4      238.9      131.3       70.7        12.69        22.65        3.156   3.188
+ss_100C_1v60  A      354.4      364.2      185.5       106.3       8.86         19.62        3.560   3.537
+ss_100C_1v60  B      358.2      343.2      185.6       106.4       10.47        18.17        3.106   3.134
 ============  =====  =========  =========  ==========  ==========  ===========  ===========  ======  ======
 
 The rise over fall at the balance point is 0.900 (A) and 0.977 (B) at tt and
@@ -133,6 +145,32 @@ so its hold time governs the drift that the DC start removes. For th22_1,
 whose stacks are two high, the default hold is close enough, and the
 configuration sets no ``step_ns``.
 
+Energy against settled runs
+---------------------------
+
+Sign-off re-simulates each pin's rise plus fall energy at one grid point and
+holds it to a factor of 1.35 of rise_power plus fall_power. ``python -m
+cellgen.energy CELL ...`` holds every grid point to the same factor. It reads
+the committed Liberty with liberty-parser and runs each arc at each point with
+the Liberty's stimulus, but each run lasts 2 ns plus 150 kohm times the load
+after the ramp and counts only if it has settled by the same two rules as the
+characteriser's. The energy is that of the table above: supply charge less
+the leakage of the two settled states and, for a rise, the load's
+C V\ :sup:`2`. A pin's figure at a point is its largest rise plus its largest
+fall over the side states. The command prints the worst point of each pin and
+corner and every point past the factor. It exits 1 when a point is past the
+factor, and 2 when it cannot decide: a missing or unreadable Liberty, a
+missing table or pin, a table off the grid, an unsettled run or an ngspice
+failure. ``tests/test_energy.py`` runs it on th22_1 at both corners.
+
+On the committed Liberty, ``python -m cellgen.energy th22_1`` (8-core
+machine, 24.7 s) gives 196 points, none past the factor. The worst ratio is
+1.001 at both corners, at 0.01 ns and 0.1593 pF for both pins. For example,
+pin A at ss is re-simulated at 30.366 fJ, against 30.351 fJ in the tables.
+Sign-off's own point (``make signoff``, arcs check, 10 ps and 0.5 fF) gives
+35.02 fJ against 35.07 fJ in the tables for B at tt, and 27.71 against
+27.91 fJ for A at ss.
+
 Time step
 ---------
 
@@ -147,7 +185,6 @@ the tests as an expected failure and in the pending list.
 Stage time
 ----------
 
-th22_1 at both corners is two sessions. ``make lib`` took 16 s on an 8-core
-machine (sessions of 14.4 and 15.8 s) and 16.5 s under ``taskset -c 0,1``. In
-two runs of ``.ci/run`` on clean clones, each held to 2 cores, the lib stage
-took 16 and 18 s.
+th22_1 at both corners is two sessions. ``make lib`` took 17.2 s on an
+8-core machine (sessions of 15.5 and 17.2 s) and 18.4 s under ``taskset -c
+0,1`` (18.0 and 18.3 s).

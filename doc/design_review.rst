@@ -793,6 +793,12 @@ covering column is part of ``make test`` unless it says otherwise.
        the cell's notes and decided with the cell's layout.
      - The sweeps in th24comp_1, section Simulated sizing, and the pending
        row plan:cell:th24comp_1.
+   * - 8
+     - At ss runs ended in X's tail, whose charging current counted as
+       leakage: rise_power at 0.1593 pF read up to 9 fJ low.
+     - medium
+     - Runs end settled; leakage comes from DC states.
+     - ``tests/test_energy.py`` at every grid point.
 
 Cases from the wiring plan of thxor0_1
 --------------------------------------

@@ -115,17 +115,22 @@ def test_pin_capacitance_against_gate_area_and_wiring(tmp_path, netlist, corners
 
 # results
 
-def fake_output(session, grid, skip=None, change=None):
+def fake_output(session, grid, skip=None, change=None, extra=5e-15, load=1e-13):
+    # every arc draws 9 fJ at 1.8 V: 5 fC beyond the load's C V on a rise, 5 fC
+    # in all on a fall, with no leakage
     vdd = session.corner.vdd
     lines = []
     for number, arc in enumerate(session.arcs):
         held = 0.0 if arc.edge == "rise" else vdd
+        for state, level in (("before", held), ("after", vdd - held)):
+            lines.append(f"@char kind=settled arc={number} state={state} current=0 level={level:g}")
+        charge = -(load * vdd + extra) if arc.edge == "rise" else -extra
         for row in range(len(grid.transitions)):
             for column in range(len(grid.loads)):
                 fields = dict(kind="arc", arc=number, i=row, j=column, delay=f"{(number + 1) * 1e-10:g}",
-                              slew="5e-11", held=f"{held:g}", final=f"{vdd - held:g}", charge="-2e-14",
-                              quiet0="-1e-12", quiet1="-1e-12", start="1e-09", stop="4e-09",
-                              load=f"{grid.loads[column] * 1e-12:g}")
+                              slew="5e-11", held=f"{held:g}", final=f"{vdd - held:g}", cross="1.5e-09",
+                              charge=f"{charge:g}", tailcharge="0", start="1e-09", tail="9e-09", stop="1e-08",
+                              load=f"{load:g}")
                 if change and change[0] == (number, row, column):
                     fields.update(change[1])
                 if skip != (number, row, column):
@@ -146,6 +151,8 @@ def fake_session(netlist, corners):
 def test_complete_fake_output_is_read(fake_session, grid):
     points, pins, states = characterise.parse_session(fake_output(fake_session, grid), fake_session, grid)
     assert len(points) == len(fake_session.arcs) * 49
+    # the energy of a rise and of a fall by hand, 9 fJ each
+    assert {round(point.energy * 1e15, 9) for point in points.values()} == {9.0}
     assert pins["A"] == pytest.approx((6e-15 / 1.8 * 1e12, 6e-15 / 1.8 * 1e12))
     assert all(value == pytest.approx(1.8e-3) for _, value in states)
 
@@ -155,6 +162,9 @@ def test_complete_fake_output_is_read(fake_session, grid):
     ({"slew": "fast"}, "unreadable 'slew'"),
     ({"held": "1.8"}, r"sat at 1\.8 V before the edge"),
     ({"final": "0.5"}, r"ended at 0\.5 V"),
+    ({"final": f"{1.8 * (1 - 1.01e-4):.10g}"}, r"ended at 1\.79982 V, not settled at 1\.8 V"),
+    ({"cross": "1e-08"}, "crosses half the supply outside the run"),
+    ({"tailcharge": f"{-0.0101 * 5e-15:.10g}"}, "not settled, the supply still delivers 0.0909 fJ"),
 ])
 def test_bad_arc_result_names_cell_arc_and_point(fake_session, grid, change, message):
     output = fake_output(fake_session, grid, change=((0, 2, 5), change))
@@ -162,6 +172,42 @@ def test_bad_arc_result_names_cell_arc_and_point(fake_session, grid, change, mes
     with pytest.raises(CharacteriseError, match=re.escape(f"th22_1 at {TT}, arc {arc}, transition 0.0531329 ns,"
                                                           f" load 0.0609586 pF") + ".*" + message):
         characterise.parse_session(output, fake_session, grid)
+
+
+@pytest.mark.parametrize("change", [{"final": f"{1.8 * (1 - 0.99e-4):.10g}"},
+                                    {"tailcharge": f"{-0.0099 * 5e-15:.10g}"}])
+def test_run_just_inside_the_settled_limits_is_read(fake_session, grid, change):
+    output = fake_output(fake_session, grid, change=((0, 2, 5), change))
+    points, _, _ = characterise.parse_session(output, fake_session, grid)
+    assert points[0, 2, 5].energy == pytest.approx(9e-15)
+
+
+def test_leakage_before_and_after_the_crossing_by_hand(fake_session, grid):
+    # 1 nA before X crosses (0.5 ns) and 2 nA after (8.5 ns): 17.5 aC, 0.0315 fJ
+    output = fake_output(fake_session, grid).replace("state=before current=0", "state=before current=-1e-9")
+    output = output.replace("state=after current=0", "state=after current=-2e-9")
+    points, _, _ = characterise.parse_session(output, fake_session, grid)
+    assert points[1, 0, 0].energy == pytest.approx(9e-15 - 1.8 * 17.5e-18, rel=1e-6)
+
+
+def test_settled_state_missing_or_at_the_wrong_level_fails(fake_session, grid):
+    output = fake_output(fake_session, grid)
+    with pytest.raises(CharacteriseError, match="settled state after the edge: ngspice stopped"):
+        characterise.parse_session(output.replace("@char kind=settled arc=2 state=after", "@x"), fake_session, grid)
+    with pytest.raises(CharacteriseError, match="settled state before the edge: X settled at 0.9 V, not 1.8 V"):
+        characterise.parse_session(output.replace("arc=1 state=before current=0 level=1.8",
+                                                  "arc=1 state=before current=0 level=0.9"), fake_session, grid)
+
+
+def test_run_that_stops_in_the_tail_fails(tmp_path, netlist, corners, grid, monkeypatch):
+    # at ss X is still 0.5 % short of the supply 2 ns plus 30 kohm times
+    # 0.1593 pF after the ramp
+    monkeypatch.setattr(characterise, "SETTLE_RESISTANCE", 30e3)
+    # the largest load first, so that the first point run is the slowest to settle
+    small = liberty.Grid(grid.transitions[:2], grid.loads[:-3:-1], "", "")
+    with pytest.raises(CharacteriseError, match=r"transition 0\.01 ns, load 0\.159312 pF: X ended at 1\.59\d+ V,"
+                                                " not settled"):
+        characterise.run_session(session(netlist, corners[SS]), small, tmp_path)
 
 
 def test_missing_result_names_the_point_and_the_ngspice_error(fake_session, grid):
@@ -282,10 +328,13 @@ def test_committed_liberty_is_marked_generated():
         f"igneous_ncl__{SS}.lib", f"igneous_ncl__{TT}.lib"]
 
 
-def test_every_leakage_point_is_solved_at_the_low_gmin(tmp_path, fake_session, grid):
+def test_leakage_points_alone_are_solved_at_the_low_gmin(tmp_path, fake_session, grid):
+    # the settled states of the arcs are solved at the transients' own gmin
     lines = characterise.session_deck(fake_session, grid, tmp_path).read_text().splitlines()
     solved = [number for number, line in enumerate(lines) if line == "op"]
-    assert len(solved) == len(characterise.leakage_states(fake_session.function))
-    for number in solved:
+    kinds = [lines[number + 3].split()[2] for number in solved]
+    assert kinds.count("kind=leakage") == len(characterise.leakage_states(fake_session.function))
+    assert kinds.count("kind=settled") == 2 * len(fake_session.arcs)
+    for number, kind in zip(solved, kinds):
         since = lines[max(n for n in range(number) if lines[n] == "reset"):number]
-        assert f"option gmin={characterise.LEAKAGE_GMIN:g}" in since
+        assert (f"option gmin={characterise.LEAKAGE_GMIN:g}" in since) == (kind == "kind=leakage")

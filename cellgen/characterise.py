@@ -130,48 +130,50 @@ def _sources(cell, levels):
     return [f"alter @v{pin.lower()}[pwl] = [ 0 {levels[pin]:g} 1 {levels[pin]:g} ]" for pin in cell.inputs]
 
 
-def _timing_block(session, number, arc, max_step):
-    cell, vdd = session.cell, session.corner.vdd
-    pin, output = arc.pin.lower(), cell.output.lower()
+def settled_lines(cell, arc, vdd, mark, number):
+    # the DC points of the arc's state after the edge and before it, at the
+    # transients' own gmin, whose supply currents are its leakage; the state
+    # before the edge comes last, so that the transients start from its held
+    # level
     initial = {name: level * vdd for name, level in initial_levels(arc).items()}
     final = dict(initial, **{arc.pin: vdd - initial[arc.pin]})
-    before, after = initial[arc.pin], final[arc.pin]
     held = held_level(arc, vdd)
-    input_edge = arc.input_edge
-    low, high = (0.2 * vdd, 0.8 * vdd) if arc.edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-    extreme = "max" if arc.edge == "rise" else "min"
-    # the leakage before and after the edge, from the settled states at the
-    # transient's own gmin; the state before the edge comes last, so that the
-    # transients start from its held level
-    lines = dc_lines(cell, final, vdd - held,
-                     f"echo {MARK} kind=settled arc={number} state=after current=$&current level=$&level")
-    lines += dc_lines(cell, initial, held,
-                      f"echo {MARK} kind=settled arc={number} state=before current=$&current level=$&level")
-    lines += [
+    return [line for state, levels, level in (("after", final, vdd - held), ("before", initial, held))
+            for line in dc_lines(cell, levels, level, f"echo {mark} kind=settled arc={number} state={state}"
+                                                      " current=$&current level=$&level")]
+
+
+def grid_runs(arc, vdd, resistance, max_step, mark, number, measures):
+    # a transient at every transition and load of the grid: the switching
+    # input ramps from EDGE_START, and the run lasts SETTLE plus resistance
+    # times the load after the ramp; every run measures X at its end, where X
+    # crosses half the supply, the supply's charge from the edge and over the
+    # run's last TAIL_SHARE, and echoes them with the measures given
+    pin, output = arc.pin.lower(), arc.output.lower()
+    before = initial_levels(arc)[arc.pin] * vdd
+    names = [line.split()[2] for line in measures]
+    return [
         "let i = 0",
         "while i < length(transitions)",
         "  let ramp = transitions[i] / 0.6",
         f"  let t1 = {EDGE_START:g} + ramp",
-        f"  alter @v{pin}[pwl] = [ 0 {before:g} {EDGE_START:g} {before:g} $&t1 {after:g} ]",
+        f"  alter @v{pin}[pwl] = [ 0 {before:g} {EDGE_START:g} {before:g} $&t1 {vdd - before:g} ]",
         "  let j = 0",
         "  while j < length(loads)",
         "    let load = loads[j]",
         "    alter @cload[capacitance] = $&load",
-        f"    let tstop = t1 + {SETTLE:g} + load * {SETTLE_RESISTANCE:g}",
+        f"    let tstop = t1 + {SETTLE:g} + load * {resistance:g}",
         f"    let tend = tstop - {END_GUARD:g}",
         f"    let tail = tend - {TAIL_SHARE:g} * (tend - t1)",
         f"    tran {PRINT_STEP:g} $&tstop 0 {max_step:g}",
-        f"    meas tran delay trig v({pin}) val={vdd / 2:g} {input_edge}=1"
-        f" targ v({output}) val={vdd / 2:g} {arc.edge}=1",
-        f"    meas tran slew trig v({output}) val={low:g} td={EDGE_START:g} {arc.edge}=1"
-        f" targ v({output}) val={high:g} td={EDGE_START:g} {arc.edge}=1",
-        f"    meas tran held {extreme} v({output}) from=0 to={EDGE_START:g}",
         f"    meas tran final find v({output}) at=$&tend",
         f"    meas tran cross when v({output})={vdd / 2:g} {arc.edge}=1",
         f"    meas tran charge integ i(vsupply) from={EDGE_START:g} to=$&tend",
         "    meas tran tailcharge integ i(vsupply) from=$&tail to=$&tend",
-        f"    echo {MARK} kind=arc arc={number} i=$&i j=$&j delay=$&delay slew=$&slew held=$&held"
-        " final=$&final cross=$&cross charge=$&charge tailcharge=$&tailcharge start=" f"{EDGE_START:g}"
+    ] + [f"    {line}" for line in measures] + [
+        f"    echo {mark} kind=arc arc={number} i=$&i j=$&j"
+        + "".join(f" {name}=$&{name}" for name in names)
+        + f" final=$&final cross=$&cross charge=$&charge tailcharge=$&tailcharge start={EDGE_START:g}"
         " tail=$&tail stop=$&tend load=$&load",
         "    destroy all",
         "    let j = j + 1",
@@ -179,7 +181,22 @@ def _timing_block(session, number, arc, max_step):
         "  let i = i + 1",
         "end",
     ]
-    return lines
+
+
+def _timing_block(session, number, arc, max_step):
+    vdd = session.corner.vdd
+    pin, output = arc.pin.lower(), arc.output.lower()
+    low, high = (0.2 * vdd, 0.8 * vdd) if arc.edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    extreme = "max" if arc.edge == "rise" else "min"
+    measures = [
+        f"meas tran delay trig v({pin}) val={vdd / 2:g} {arc.input_edge}=1"
+        f" targ v({output}) val={vdd / 2:g} {arc.edge}=1",
+        f"meas tran slew trig v({output}) val={low:g} td={EDGE_START:g} {arc.edge}=1"
+        f" targ v({output}) val={high:g} td={EDGE_START:g} {arc.edge}=1",
+        f"meas tran held {extreme} v({output}) from=0 to={EDGE_START:g}",
+    ]
+    return (settled_lines(session.cell, arc, vdd, MARK, number)
+            + grid_runs(arc, vdd, SETTLE_RESISTANCE, max_step, MARK, number, measures))
 
 
 def capacitance_state(function, pin):
@@ -315,16 +332,7 @@ def parse_session(output, session, grid):
 
     points = {}
     for number, arc in enumerate(session.arcs):
-        quiet = {}
-        for state, level in (("before", held_level(arc, vdd)), ("after", vdd - held_level(arc, vdd))):
-            where = f"{label}, arc {arc.name}, settled state {state} the edge"
-            fields = settled.get((number, state))
-            if fields is None:
-                raise _stopped(output, where)
-            reached = read_number(fields, "level", where)
-            if abs(reached - level) > SETTLED_MARGIN * vdd:
-                raise CharacteriseError(f"{where}: {arc.output} settled at {reached:.4g} V, not {level:g} V")
-            quiet[state] = read_number(fields, "current", where)
+        quiet = settled_currents(settled, number, arc, vdd, label, output)
         for row, column in itertools.product(range(len(grid.transitions)), range(len(grid.loads))):
             where = (f"{label}, arc {arc.name}, transition {grid.transitions[row]:g} ns,"
                      f" load {grid.loads[column]:g} pF")
@@ -365,20 +373,28 @@ def parse_session(output, session, grid):
     return points, pins, states
 
 
-def _arc_point(fields, arc, vdd, quiet, where):
-    held = read_number(fields, "held", where)
-    expected = 0.0 if arc.edge == "rise" else vdd
-    if abs(held - expected) > LEVEL_MARGIN * vdd:
-        raise CharacteriseError(f"{where}: {arc.output} sat at {held:.3g} V before the edge, not {expected:g} V")
-    final = read_number(fields, "final", where)
-    if abs(final - (vdd - expected)) > SETTLED_MARGIN * vdd:
-        raise CharacteriseError(f"{where}: {arc.output} ended at {final:.6g} V, not settled at {vdd - expected:g} V")
-    delay = read_number(fields, "delay", where)
-    slew = read_number(fields, "slew", where)
-    if delay <= 0 or slew <= 0:
-        raise CharacteriseError(f"{where}: non-positive delay {delay:g} s or slew {slew:g} s")
+def settled_currents(settled, number, arc, vdd, label, output):
+    # the supply currents of the arc's settled states, from their echoed fields
+    quiet = {}
+    for state, level in (("before", held_level(arc, vdd)), ("after", vdd - held_level(arc, vdd))):
+        where = f"{label}, arc {arc.name}, settled state {state} the edge"
+        fields = settled.get((number, state))
+        if fields is None:
+            raise _stopped(output, where)
+        reached = read_number(fields, "level", where)
+        if abs(reached - level) > SETTLED_MARGIN * vdd:
+            raise CharacteriseError(f"{where}: {arc.output} settled at {reached:.4g} V, not {level:g} V")
+        quiet[state] = read_number(fields, "current", where)
+    return quiet
+
+
+def edge_energy(fields, arc, vdd, quiet, where):
+    # the internal energy of one edge in J, from a run that must have settled
     value = {key: read_number(fields, key, where)
-             for key in ("charge", "tailcharge", "cross", "start", "tail", "stop", "load")}
+             for key in ("final", "charge", "tailcharge", "cross", "start", "tail", "stop", "load")}
+    rail = vdd if arc.edge == "rise" else 0.0
+    if abs(value["final"] - rail) > SETTLED_MARGIN * vdd:
+        raise CharacteriseError(f"{where}: {arc.output} ended at {value['final']:.6g} V, not settled at {rail:g} V")
     if not value["start"] < value["cross"] < value["stop"]:
         raise CharacteriseError(f"{where}: {arc.output} crosses half the supply outside the run")
     # the leakage of the state before the edge until X crosses half the
@@ -392,6 +408,19 @@ def _arc_point(fields, arc, vdd, quiet, where):
         raise CharacteriseError(f"{where}: not settled, the supply still delivers {tail * 1e15:.3g} fJ beyond"
                                 f" leakage over the last {TAIL_SHARE:g} of the run, against {energy * 1e15:.3g} fJ"
                                 " for the edge")
+    return energy
+
+
+def _arc_point(fields, arc, vdd, quiet, where):
+    held = read_number(fields, "held", where)
+    expected = 0.0 if arc.edge == "rise" else vdd
+    if abs(held - expected) > LEVEL_MARGIN * vdd:
+        raise CharacteriseError(f"{where}: {arc.output} sat at {held:.3g} V before the edge, not {expected:g} V")
+    energy = edge_energy(fields, arc, vdd, quiet, where)
+    delay = read_number(fields, "delay", where)
+    slew = read_number(fields, "slew", where)
+    if delay <= 0 or slew <= 0:
+        raise CharacteriseError(f"{where}: non-positive delay {delay:g} s or slew {slew:g} s")
     return Point(delay, slew, energy)
 
 

@@ -8,11 +8,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from cellgen.characterise import circuit_lines, cores, dc_lines, load_cell
+from cellgen.characterise import (circuit_lines, cores, edge_energy, grid_runs, load_cell, settled_currents,
+                                  settled_lines)
 from cellgen.liberty import LibertyError, read_grid
 from cellgen.spice import (SpiceError, check_status, new_run_dir, ngspice_errors, pdk_root, read_marks,
-                           read_number, run_ngspice, select_corners, write_deck)
-from cellgen.sweep import initial_levels
+                           run_ngspice, select_corners, write_deck)
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_ROOT = ROOT / "build" / "energy"
@@ -24,23 +24,11 @@ MARK = "@energy"
 # rise_power plus fall_power, as sign-off holds it at one grid point
 FACTOR = 1.35
 
-# stimulus, seconds: the Liberty's own (a straight ramp from a DC start), with
-# a run that lasts 2 ns plus 150 kohm times the load after the ramp
-EDGE_START = 1e-9
-SETTLE = 2e-9
+# the Liberty's own stimulus (a straight ramp from a DC start) in runs of
+# 2 ns plus 150 kohm times the load after the ramp, which must settle by the
+# characteriser's rules; otherwise the bench cannot decide
 SETTLE_RESISTANCE = 150e3
 MAX_STEP = 10e-12
-PRINT_STEP = 1e-12
-END_GUARD = 1e-12
-
-# a run has settled when X ends this share of the supply from its rail and
-# the supply's charge over the last TAIL_SHARE of the run after the ramp,
-# beyond the settled leakage, stands for less than TAIL_LIMIT of the arc's
-# energy; otherwise the bench cannot decide
-SETTLED_LEVEL = 1e-4
-TAIL_SHARE = 0.1
-TAIL_LIMIT = 0.01
-
 
 EnergyError = SpiceError
 
@@ -123,43 +111,8 @@ def _same(index, values):
 # deck
 
 def arc_block(cell, number, arc, vdd):
-    pin, output = arc.pin.lower(), cell.output.lower()
-    before = {name: level * vdd for name, level in initial_levels(arc).items()}
-    after = dict(before, **{arc.pin: vdd - before[arc.pin]})
-    held = 0.0 if arc.edge == "rise" else vdd
-    # the settled state after the edge first, so that the transients start from
-    # the held level set last
-    lines = dc_lines(cell, after, vdd - held,
-                     f"echo {MARK} kind=settled arc={number} state=after current=$&current level=$&level")
-    lines += dc_lines(cell, before, held,
-                      f"echo {MARK} kind=settled arc={number} state=before current=$&current level=$&level")
-    lines += [
-        "let i = 0",
-        "while i < length(transitions)",
-        "  let ramp = transitions[i] / 0.6",
-        f"  let t1 = {EDGE_START:g} + ramp",
-        f"  alter @v{pin}[pwl] = [ 0 {before[arc.pin]:g} {EDGE_START:g} {before[arc.pin]:g} $&t1 {after[arc.pin]:g} ]",
-        "  let j = 0",
-        "  while j < length(loads)",
-        "    let load = loads[j]",
-        "    alter @cload[capacitance] = $&load",
-        f"    let tstop = t1 + {SETTLE:g} + load * {SETTLE_RESISTANCE:g}",
-        f"    let tend = tstop - {END_GUARD:g}",
-        f"    let tail = tend - {TAIL_SHARE:g} * (tend - t1)",
-        f"    tran {PRINT_STEP:g} $&tstop 0 {MAX_STEP:g}",
-        f"    meas tran charge integ i(vsupply) from={EDGE_START:g} to=$&tend",
-        "    meas tran tailcharge integ i(vsupply) from=$&tail to=$&tend",
-        f"    meas tran cross when v({output})={vdd / 2:g} {arc.edge}=1",
-        f"    meas tran level find v({output}) at=$&tend",
-        f"    echo {MARK} kind=arc arc={number} i=$&i j=$&j charge=$&charge tailcharge=$&tailcharge"
-        f" cross=$&cross level=$&level start={EDGE_START:g} tail=$&tail stop=$&tend load=$&load",
-        "    destroy all",
-        "    let j = j + 1",
-        "  end",
-        "  let i = i + 1",
-        "end",
-    ]
-    return lines
+    return (settled_lines(cell, arc, vdd, MARK, number)
+            + grid_runs(arc, vdd, SETTLE_RESISTANCE, MAX_STEP, MARK, number, []))
 
 
 def bench_deck(cell, arcs, corner, grid, run_dir, pdk=None):
@@ -190,50 +143,18 @@ def arc_energies(output, arcs, grid, vdd, label):
         except (KeyError, ValueError):
             raise EnergyError(f"{label}: garbled ngspice result {fields}") from None
 
-    def stopped(where):
-        errors = "; ".join(ngspice_errors(output)) or "no result line"
-        return EnergyError(f"{where}: ngspice stopped ({errors})")
-
     energies = {}
     for number, arc in enumerate(arcs):
-        rail = vdd if arc.edge == "rise" else 0.0
-        quiet = {}
-        for state, level in (("before", vdd - rail), ("after", rail)):
-            where = f"{label}, arc {arc.name}, settled state {state} the edge"
-            fields = settled.get((number, state))
-            if fields is None:
-                raise stopped(where)
-            if abs(read_number(fields, "level", where) - level) > SETTLED_LEVEL * vdd:
-                raise EnergyError(f"{where}: {arc.output} settled at {read_number(fields, 'level', where):.4g} V,"
-                                  f" not {level:g} V")
-            quiet[state] = read_number(fields, "current", where)
+        quiet = settled_currents(settled, number, arc, vdd, label, output)
         for row, column in itertools.product(range(len(grid.transitions)), range(len(grid.loads))):
             where = (f"{label}, arc {arc.name}, transition {grid.transitions[row]:g} ns,"
                      f" load {grid.loads[column]:g} pF")
             fields = runs.get((number, row, column))
             if fields is None:
-                raise stopped(where)
-            energies[number, row, column] = _energy(fields, arc, vdd, rail, quiet, where)
+                errors = "; ".join(ngspice_errors(output)) or "no result line"
+                raise EnergyError(f"{where}: ngspice stopped ({errors})")
+            energies[number, row, column] = edge_energy(fields, arc, vdd, quiet, where) * 1e15
     return energies
-
-
-def _energy(fields, arc, vdd, rail, quiet, where):
-    value = {key: read_number(fields, key, where)
-             for key in ("charge", "tailcharge", "cross", "level", "start", "tail", "stop", "load")}
-    if abs(value["level"] - rail) > SETTLED_LEVEL * vdd:
-        raise EnergyError(f"{where}: not settled, {arc.output} ended at {value['level']:.6g} V, not {rail:g} V")
-    if not value["start"] < value["cross"] < value["stop"]:
-        raise EnergyError(f"{where}: {arc.output} crosses half the supply outside the run")
-    leakage = (quiet["before"] * (value["cross"] - value["start"])
-               + quiet["after"] * (value["stop"] - value["cross"]))
-    energy = -vdd * (value["charge"] - leakage)
-    if arc.edge == "rise":
-        energy -= value["load"] * vdd * vdd
-    tail = -vdd * (value["tailcharge"] - quiet["after"] * (value["stop"] - value["tail"]))
-    if abs(tail) > TAIL_LIMIT * abs(energy):
-        raise EnergyError(f"{where}: not settled, the supply still delivers {tail * 1e15:.3g} fJ beyond leakage"
-                          f" over the last {TAIL_SHARE:g} of the run, against {energy * 1e15:.3g} fJ for the edge")
-    return energy * 1e15
 
 
 def pin_findings(energies, arcs, tables, grid, corner):

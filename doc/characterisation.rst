@@ -153,11 +153,12 @@ holds it to a factor of 1.35 of rise_power plus fall_power. ``python -m
 cellgen.energy CELL ...`` holds every grid point to the same factor. It reads
 the committed Liberty with liberty-parser and runs each arc at each point with
 the Liberty's stimulus, but each run lasts 2 ns plus 150 kohm times the load
-after the ramp and counts only if it has settled by the same two rules as the
-characteriser's. The energy is that of the table above: supply charge less
-the leakage of the two settled states and, for a rise, the load's
-C V\ :sup:`2`. A pin's figure at a point is its largest rise plus its largest
-fall over the side states. The command prints the worst point of each pin and
+after the ramp. It uses the characteriser's deck blocks, settling rules and
+energy function, so it tests the run length and the tables that reach the
+Liberty, not the energy formula; that formula is held to hand calculations of
+a rise, a fall and the leakage split in ``tests/test_characterise.py`` and
+``tests/test_energy.py``, and to sign-off's own point. A pin's figure at a
+point is its largest rise plus its largest fall over the side states. The command prints the worst point of each pin and
 corner and every point past the factor. It exits 1 when a point is past the
 factor, and 2 when it cannot decide: a missing or unreadable Liberty, a
 missing table or pin, a table off the grid, an unsettled run or an ngspice

@@ -70,7 +70,7 @@ def fake_output(arcs, grid, extra=5e-15, skip=None, change=None, settled=None):
         for row in range(len(grid.transitions)):
             for column in range(len(grid.loads)):
                 fields = dict(kind="arc", arc=number, i=row, j=column, charge=f"{charge:g}", tailcharge="0",
-                              cross="1.5e-09", level=f"{rail:g}", start="1e-09", tail="9e-09", stop="1e-08",
+                              cross="1.5e-09", final=f"{rail:g}", start="1e-09", tail="9e-09", stop="1e-08",
                               load=f"{LOAD:g}")
                 if change and change[0] == (number, row, column):
                     fields.update(change[1])
@@ -99,11 +99,12 @@ def test_leakage_before_and_after_the_crossing_by_hand(cell, grid):
 def test_x_ending_just_inside_or_past_its_rail(cell, grid, level, settled):
     arcs = cell[2]
     rise = next(number for number, arc in enumerate(arcs) if arc.edge == "rise")
-    output = fake_output(arcs, grid, change=((rise, 6, 6), {"level": f"{level:.10g}"}))
+    output = fake_output(arcs, grid, change=((rise, 6, 6), {"final": f"{level:.10g}"}))
     if settled:
         energy.arc_energies(output, arcs, grid, VDD, "here")
     else:
-        with pytest.raises(EnergyError, match=r"transition 1\.5 ns, load 0\.159312 pF: not settled, X ended at"):
+        with pytest.raises(EnergyError, match=r"transition 1\.5 ns, load 0\.159312 pF: X ended at 1\.79982 V,"
+                                              " not settled"):
             energy.arc_energies(output, arcs, grid, VDD, "here")
 
 

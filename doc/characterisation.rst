@@ -188,4 +188,5 @@ Stage time
 
 th22_1 at both corners is two sessions. ``make lib`` took 17.2 s on an
 8-core machine (sessions of 15.5 and 17.2 s) and 18.4 s under ``taskset -c
-0,1`` (18.0 and 18.3 s).
+0,1`` (18.0 and 18.3 s). In two runs of ``.ci/run`` on clean clones of
+commit 4733454, each held to 2 cores, the lib stage took 23 and 22 s.

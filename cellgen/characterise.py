@@ -303,7 +303,7 @@ def _marks(output, where):
         raise CharacteriseError(f"{where}: {error}") from None
 
 
-def _stopped(output, where):
+def stopped_error(output, where):
     errors = "; ".join(ngspice_errors(output)) or "no result line"
     return CharacteriseError(f"{where}: ngspice stopped ({errors})")
 
@@ -338,7 +338,7 @@ def parse_session(output, session, grid):
                      f" load {grid.loads[column]:g} pF")
             fields = timing.get((number, row, column))
             if fields is None:
-                raise _stopped(output, where)
+                raise stopped_error(output, where)
             points[number, row, column] = _arc_point(fields, arc, vdd, quiet, where)
 
     pins = {}
@@ -346,7 +346,7 @@ def parse_session(output, session, grid):
         where = f"{label}, capacitance of {pin}"
         fields = capacitance.get(number)
         if fields is None:
-            raise _stopped(output, where)
+            raise stopped_error(output, where)
         level = read_number(fields, "held", where) * vdd
         swing = max(abs(read_number(fields, key, where) - level) for key in ("highest", "lowest"))
         if swing > LEVEL_MARGIN * vdd:
@@ -362,7 +362,7 @@ def parse_session(output, session, grid):
         where = f"{label}, leakage with {leakage_when(session.function, levels, held)}"
         fields = leakage.get(number)
         if fields is None:
-            raise _stopped(output, where)
+            raise stopped_error(output, where)
         level = read_number(fields, "level", where)
         if abs(level - held * vdd) > LEVEL_MARGIN * vdd:
             raise CharacteriseError(f"{where}: {cell.output} settled at {level:.3g} V, not {held * vdd:g} V")
@@ -380,7 +380,7 @@ def settled_currents(settled, number, arc, vdd, label, output):
         where = f"{label}, arc {arc.name}, settled state {state} the edge"
         fields = settled.get((number, state))
         if fields is None:
-            raise _stopped(output, where)
+            raise stopped_error(output, where)
         reached = read_number(fields, "level", where)
         if abs(reached - level) > SETTLED_MARGIN * vdd:
             raise CharacteriseError(f"{where}: {arc.output} settled at {reached:.4g} V, not {level:g} V")

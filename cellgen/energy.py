@@ -9,9 +9,9 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from cellgen.characterise import (circuit_lines, cores, edge_energy, grid_runs, load_cell, settled_currents,
-                                  settled_lines)
+                                  settled_lines, stopped_error)
 from cellgen.liberty import LibertyError, read_grid
-from cellgen.spice import (SpiceError, check_status, new_run_dir, ngspice_errors, pdk_root, read_marks,
+from cellgen.spice import (SpiceError, check_status, new_run_dir, pdk_root, read_marks,
                            run_ngspice, select_corners, write_deck)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,6 +35,7 @@ EnergyError = SpiceError
 
 @dataclass(frozen=True)
 class Finding:
+    cell: str
     corner: str
     pin: str
     transition: float
@@ -51,7 +52,7 @@ class Finding:
         return max(self.ratio, 1 / self.ratio)
 
     def text(self):
-        return (f"{self.corner} pin {self.pin} at {self.transition:g} ns, {self.load:g} pF: re-simulated"
+        return (f"{self.cell} at {self.corner} pin {self.pin} at {self.transition:g} ns, {self.load:g} pF: re-simulated"
                 f" {self.simulated:.3f} fJ, rise_power plus fall_power {self.tables:.3f} fJ, ratio {self.ratio:.3f}")
 
 
@@ -151,13 +152,12 @@ def arc_energies(output, arcs, grid, vdd, label):
                      f" load {grid.loads[column]:g} pF")
             fields = runs.get((number, row, column))
             if fields is None:
-                errors = "; ".join(ngspice_errors(output)) or "no result line"
-                raise EnergyError(f"{where}: ngspice stopped ({errors})")
+                raise stopped_error(output, where)
             energies[number, row, column] = edge_energy(fields, arc, vdd, quiet, where) * 1e15
     return energies
 
 
-def pin_findings(energies, arcs, tables, grid, corner):
+def pin_findings(energies, arcs, tables, grid, cell, corner):
     # per pin and grid point, the most any rise arc and any fall arc draws,
     # against the tables
     findings = []
@@ -167,13 +167,13 @@ def pin_findings(energies, arcs, tables, grid, corner):
             for edge in ("rise", "fall"):
                 numbers = [number for number, arc in enumerate(arcs) if arc.pin == pin and arc.edge == edge]
                 if not numbers:
-                    raise EnergyError(f"{corner}: pin {pin} has no {edge} arc")
+                    raise EnergyError(f"{cell} at {corner}: pin {pin} has no {edge} arc")
                 total += max(energies[number, row, column] for number in numbers)
             table = tables[pin][row][column]
             if total <= 0 or table <= 0:
-                raise EnergyError(f"{corner}: pin {pin} at {grid.transitions[row]:g} ns, {grid.loads[column]:g} pF:"
+                raise EnergyError(f"{cell} at {corner}: pin {pin} at {grid.transitions[row]:g} ns, {grid.loads[column]:g} pF:"
                                   f" non-positive energy (re-simulated {total:.3g} fJ, tables {table:.3g} fJ)")
-            findings.append(Finding(corner, pin, grid.transitions[row], grid.loads[column], total, table))
+            findings.append(Finding(cell, corner, pin, grid.transitions[row], grid.loads[column], total, table))
     return findings
 
 
@@ -188,7 +188,7 @@ def run_corner(name, corner, grid, lib_dir=LIB_DIR, run_root=RUN_ROOT, netlist=N
     output, status = run_ngspice(bench_deck(cell, arcs, corner, grid, run_dir, pdk))
     energies = arc_energies(output, arcs, grid, corner.vdd, label)
     check_status(status, output, label)
-    return pin_findings(energies, arcs, tables, grid, corner.name)
+    return pin_findings(energies, arcs, tables, grid, name, corner.name)
 
 
 def bench(names, corners, lib_dir=LIB_DIR, run_root=RUN_ROOT, jobs=None, netlists=None, pdk=None):
@@ -201,14 +201,14 @@ def bench(names, corners, lib_dir=LIB_DIR, run_root=RUN_ROOT, jobs=None, netlist
 
 
 def report(findings):
-    # the worst point of each cell's pin and corner, every point past the
+    # the worst point of each cell, corner and pin, every point past the
     # factor, and the worst of all last; exit status 1 when any is past
     if not findings:
         raise EnergyError("no grid point was compared")
     lines = []
     worst = {}
     for finding in findings:
-        key = (finding.corner, finding.pin)
+        key = (finding.cell, finding.corner, finding.pin)
         if key not in worst or finding.spread > worst[key].spread:
             worst[key] = finding
     for key in sorted(worst):
@@ -218,7 +218,7 @@ def report(findings):
     overall = max(findings, key=lambda finding: finding.spread)
     verdict = "FAIL" if past else "PASS"
     lines.append(f"energy {verdict}: {len(past)} of {len(findings)} points past a factor of {FACTOR:g};"
-                 f" worst {overall.spread:.3f} ({overall.corner} pin {overall.pin})")
+                 f" worst {overall.spread:.3f} ({overall.cell} at {overall.corner} pin {overall.pin})")
     return lines, 1 if past else 0
 
 
@@ -234,7 +234,7 @@ def main(argv=None):
     try:
         findings = bench(arguments.cells, select_corners(arguments.corner), arguments.lib_dir, jobs=arguments.jobs)
         lines, status = report(findings)
-    except (SpiceError, LibertyError, EnergyError) as error:
+    except (SpiceError, LibertyError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines))

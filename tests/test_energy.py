@@ -143,8 +143,8 @@ def test_missing_or_garbled_results_fail(cell, grid):
 
 # the factor and the worst point
 
-def finding(pin, simulated, tables=10.0, corner=TT):
-    return Finding(corner, pin, 0.01, 0.1593, simulated, tables)
+def finding(pin, simulated, tables=10.0, cell="th22_1"):
+    return Finding(cell, TT, pin, 0.01, 0.1593, simulated, tables)
 
 
 @pytest.mark.parametrize("simulated, status", [(13.499, 0), (13.501, 1), (10 / 1.3499, 0), (10 / 1.3501, 1)])
@@ -160,7 +160,16 @@ def test_the_worst_point_is_named_whichever_comes_first(first, second):
     lines, code = energy.report([finding("A", first), finding("A", second)])
     assert code == 0
     assert lines[0].endswith("ratio 0.800")
-    assert lines[-1].endswith("worst 1.250 (tt_025C_1v80 pin A)")
+    assert lines[-1].endswith("worst 1.250 (th22_1 at tt_025C_1v80 pin A)")
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 8.0), (8.0, 12.0)])
+def test_each_cell_keeps_its_own_worst_point(first, second):
+    # the same pin name of two cells is two pins
+    lines, code = energy.report([finding("A", first, cell="th22_1"), finding("A", second, cell="th22_2")])
+    assert code == 0
+    assert [line.split(" at ")[0] for line in lines[:-1]] == ["worst th22_1", "worst th22_2"]
+    assert lines[-1].endswith("worst 1.250 (th22_%d at tt_025C_1v80 pin A)" % (1 if first < second else 2))
 
 
 def test_no_points_fail():
@@ -172,10 +181,10 @@ def test_non_positive_energy_fails(cell, grid):
     arcs = cell[2]
     energies = {(number, row, column): 5.0 for number in range(len(arcs)) for row in range(7) for column in range(7)}
     tables = {"A": [[10.0] * 7 for _ in range(7)], "B": [[10.0] * 7 for _ in range(7)]}
-    assert len(energy.pin_findings(energies, arcs, tables, grid, TT)) == 98
+    assert len(energy.pin_findings(energies, arcs, tables, grid, "th22_1", TT)) == 98
     tables["B"][2][3] = 0.0
-    with pytest.raises(EnergyError, match="pin B at 0.0531329 ns, 0.00892501 pF: non-positive"):
-        energy.pin_findings(energies, arcs, tables, grid, TT)
+    with pytest.raises(EnergyError, match="th22_1 at tt_025C_1v80: pin B at 0.0531329 ns, 0.00892501 pF: non-positive"):
+        energy.pin_findings(energies, arcs, tables, grid, "th22_1", TT)
 
 
 # the Liberty's tables

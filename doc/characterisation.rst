@@ -156,8 +156,9 @@ the Liberty's stimulus, but each run lasts 2 ns plus 150 kohm times the load
 after the ramp. It uses the characteriser's deck blocks, settling rules and
 energy function, so it tests the run length and the tables that reach the
 Liberty, not the energy formula; that formula is held to hand calculations of
-a rise, a fall and the leakage split in ``tests/test_characterise.py`` and
-``tests/test_energy.py``, and to sign-off's own point. A pin's figure at a
+a rise, a fall and the leakage split in ``tests/test_characterise.py`` (a
+rise and a fall also through the bench's reading in ``tests/test_energy.py``),
+and to sign-off's own point. A pin's figure at a
 point is its largest rise plus its largest fall over the side states. The
 command prints the worst point of each cell, pin and corner and every point
 past the factor. It exits 1 when a point is past the factor, and 2 when it cannot decide: a missing or unreadable Liberty, a

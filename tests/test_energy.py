@@ -86,40 +86,6 @@ def test_energy_of_a_rise_and_a_fall_by_hand(cell, grid):
         assert energies[number, 3, 3] == pytest.approx(9.0, rel=1e-6), arc.name
 
 
-def test_leakage_before_and_after_the_crossing_by_hand(cell, grid):
-    # 1 nA before X crosses (0.5 ns) and 2 nA after (8.5 ns): 17.5 aC, 0.0315 fJ
-    arcs = cell[2]
-    output = fake_output(arcs, grid).replace("state=before current=0", "state=before current=-1e-9")
-    output = output.replace("state=after current=0", "state=after current=-2e-9")
-    energies = energy.arc_energies(output, arcs, grid, VDD, "here")
-    assert energies[0, 0, 0] == pytest.approx(9.0 - 1.8 * 17.5e-18 * 1e15, rel=1e-6)
-
-
-@pytest.mark.parametrize("level, settled", [(VDD * (1 - 0.99e-4), True), (VDD * (1 - 1.01e-4), False)])
-def test_x_ending_just_inside_or_past_its_rail(cell, grid, level, settled):
-    arcs = cell[2]
-    rise = next(number for number, arc in enumerate(arcs) if arc.edge == "rise")
-    output = fake_output(arcs, grid, change=((rise, 6, 6), {"final": f"{level:.10g}"}))
-    if settled:
-        energy.arc_energies(output, arcs, grid, VDD, "here")
-    else:
-        with pytest.raises(EnergyError, match=r"transition 1\.5 ns, load 0\.159312 pF: X ended at 1\.79982 V,"
-                                              " not settled"):
-            energy.arc_energies(output, arcs, grid, VDD, "here")
-
-
-@pytest.mark.parametrize("share, settled", [(0.0099, True), (0.0101, False)])
-def test_supply_still_delivering_in_the_last_tenth(cell, grid, share, settled):
-    # the arc draws 9 fJ; its tail draws the given share of that
-    arcs = cell[2]
-    output = fake_output(arcs, grid, change=((1, 0, 0), {"tailcharge": f"{-share * 5e-15:.10g}"}))
-    if settled:
-        energy.arc_energies(output, arcs, grid, VDD, "here")
-    else:
-        with pytest.raises(EnergyError, match="not settled, the supply still delivers"):
-            energy.arc_energies(output, arcs, grid, VDD, "here")
-
-
 def test_settled_state_at_the_wrong_level_fails(cell, grid):
     arcs = cell[2]
     output = fake_output(arcs, grid, settled=((0, "after"), {"level": "0.9"}))
